@@ -1,0 +1,35 @@
+Post-amplifier at one corner
+
+.include cells/postamp.spice
+
+* supply and bias unit
+Vdd VDD 0 {vdd}
+Iref VDD vbn 20u
+XMref vbn vbn 0 0 sky130_fd_pr__nfet_01v8 W=5 L=0.5 nf=1 ad=1.45 as=1.45 pd=10.58 ps=10.58
+
+* input at the TIA's output level
+Vcm cm 0 0.8
+Vinp inp cm dc 0 ac 0.5
+Einn inn cm inp cm -1
+
+* device under test, loaded by the next stage
+Xdut inp inn outp outn vbn VDD 0 postamp
+Vdd2 VDD2 0 {vdd}
+Xload outp outn lp ln vbn VDD2 0 postamp
+
+.control
+set num_threads=1
+op
+let vcm_out = (v(outp) + v(outn)) / 2
+let vtail = v(xdut.tail)
+let itail = -i(vdd)
+print vcm_out vtail itail
+ac dec 100 1meg 20g
+let gain = abs(v(outp) - v(outn))
+meas ac gain_dc find gain at=1meg
+let g3 = gain_dc / sqrt(2)
+meas ac bw_ghz when gain=g3 fall=1
+let bw_ghz = bw_ghz / 1e9
+print gain_dc bw_ghz
+.endc
+.end

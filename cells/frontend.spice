@@ -1,0 +1,15 @@
+* Front end top level
+.subckt frontend IN OUTP OUTN IBIAS VDD VSS
+
+* TIA pair, loops strapped
+Xtia IN IN dummy dummy tiap tian vctl vref vbn VDD VSS tia_pair
+
+* post-amplifier; the TIAs invert, so the main output feeds inn
+Xpost tian tiap OUTP OUTN vbn VDD VSS postamp
+
+* offset loop
+Xoffset OUTP OUTN vctl vref vbn VDD VSS offset_loop
+
+* bias
+Xbias vbn vref IBIAS VDD VSS bias
+.ends frontend

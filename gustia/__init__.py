@@ -1,0 +1,1 @@
+"""Measurements of the gustia optical-receiver front end."""
