@@ -8,7 +8,7 @@ Xtia IN IN dummy dummy tiap tian vctl vref vbn VDD VSS tia_pair
 Xpost tian tiap OUTP OUTN vbn VDD VSS postamp
 
 * offset loop
-Xoffset OUTP OUTN vctl vref vbn VDD VSS offset_loop
+Xoffset OUTP OUTN vctl vctl vref vbn VDD VSS offset_loop
 
 * bias
 Xbias vbn vref IBIAS VDD VSS bias

@@ -1,0 +1,24 @@
+Front end output offset
+
+.include cells/frontend.spice
+.include benches/fixture.spice
+
+Vdd VDD 0 {vdd}
+Ipd pdbias IN dc 0
+Xdut IN OUTP OUTN IBIAS VDD 0 frontend
+
+.control
+set num_threads=1
+
+* operating point dark, then at the 50 uA pattern's average
+foreach average 0 25.2e-6
+  alter @ipd[dc] = $average
+  op
+  let offset_mv = abs(v(outp) - v(outn)) * 1e3
+  let vctl_ref_mv = (v(xdut.vctl) - v(xdut.vref)) * 1e3
+  let output_cm_v = (v(outp) + v(outn)) / 2
+  echo "offset: photocurrent $average A"
+  print offset_mv vctl_ref_mv output_cm_v
+end
+.endc
+.end
