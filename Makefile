@@ -5,7 +5,7 @@ CONFIG := signoff/gustia.toml
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 CORNER ?= tt
 
-.PHONY: all check test signoff eye blocks bench clean
+.PHONY: all check test signoff readme eye blocks bench clean
 
 all: build/prbs/prbs7.spice
 
@@ -24,6 +24,10 @@ test: all
 
 signoff: all
 	signoff run $(CONFIG)
+
+# copy the last run's results table into the README
+readme:
+	$(PYTHON) scripts/readme_table.py --run "signoff run $(CONFIG)"
 
 # PRBS7 eye of the whole front end at one corner
 eye: all

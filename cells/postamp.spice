@@ -2,7 +2,7 @@
 .subckt postamp inp inn outp outn vbn VDD VSS
 
 * input pair, LVT for tail headroom
-XM1 outn inp tail VSS sky130_fd_pr__nfet_01v8_lvt W=48 L=0.15 nf=8 ad=6.96 as=8.7 pd=50.32 ps=62.9 $ gm = 7.5 mS at 0.44 mA, low V_GS leaves the tail 0.17 V
+XM1 outn inp tail VSS sky130_fd_pr__nfet_01v8_lvt W=48 L=0.15 nf=8 ad=6.96 as=8.7 pd=50.32 ps=62.9 $ gm = 7.5 mS at 0.44 mA, low V_GS leaves the tail 0.24 V at tt
 XM2 outp inn tail VSS sky130_fd_pr__nfet_01v8_lvt W=48 L=0.15 nf=8 ad=6.96 as=8.7 pd=50.32 ps=62.9 $ matches XM1
 
 * loads

@@ -69,3 +69,28 @@ bench or test that now covers it. No requirement was eased.
      - minor
      - Tail V_DSAT of 0.12 V at tt with LVT input devices; headroom is checked at 25 uA average.
      - prbs bench at 50 uA peak to peak at every corner (prbs_eye)
+
+Found in integration
+--------------------
+
+The review's method was applied again when the offset loop was first measured in the front end, because the
+fix changes a port of offset_loop.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 28
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 9
+     - Broken between offset_loop.vctl and tia_pair.vctl, the offset loop read 44 deg at tt. Cint's bottom
+       plate is on vref, which also drives the injection pair, so a second path from the OTA through Cint and
+       vref stays closed at that break. That path alone is positive feedback, and its right-half-plane pole
+       gives the return ratio a phase lead, so the figure is not the loop's margin.
+     - major
+     - The OTA output has its own pin, drive, strapped to vctl in the front end, and the loop bench breaks the
+       offset loop between drive and vctl, where every path of the loop passes.
+     - loop bench (offset_loop_phase_margin) at every corner

@@ -8,7 +8,7 @@ Iref VDD vbn 20u
 XMref vbn vbn 0 0 sky130_fd_pr__nfet_01v8 W=5 L=0.5 nf=1 ad=1.45 as=1.45 pd=10.58 ps=10.58
 
 * input at the TIA's output level
-Vcm cm 0 0.8
+Vcm cm 0 0.88
 Vinp inp cm dc 0 ac 0.5
 Einn inn cm inp cm -1
 
@@ -26,10 +26,11 @@ let itail = -i(vdd)
 print vcm_out vtail itail
 ac dec 100 1meg 20g
 let gain = abs(v(outp) - v(outn))
-meas ac gain_dc find gain at=1meg
-let g3 = gain_dc / sqrt(2)
-meas ac bw_ghz when gain=g3 fall=1
-let bw_ghz = bw_ghz / 1e9
+meas ac gain_low find gain at=1meg
+let corner_level = gain_low / sqrt(2)
+meas ac f_corner when gain=corner_level fall=1
+let gain_dc = gain_low
+let bw_ghz = f_corner / 1e9
 print gain_dc bw_ghz
 .endc
 .end

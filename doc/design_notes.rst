@@ -1,0 +1,118 @@
+Design notes
+============
+
+Each entry is a failure met while the first cut was designed at tt, with its cause and the fix that is now in
+the cells or benches. Figures come from ``signoff sim signoff/gustia.toml BENCH --corner CORNER`` runs of the
+block benches in ``benches/blocks`` or of the front-end benches, on schematic transistors.
+
+TIA pair
+--------
+
+Injection pair without headroom
+   The first injection devices (W = 4 um, L = 0.5 um) needed 0.84 V of V_GS, because the body effect lifts
+   their threshold to about 0.72 V. The tail node sat at 0.21 V, the tail gave 54 uA and 0.3 V of vctl - vref
+   steered only 36 uA. Wider devices (W = 40 um) lift the sources to 0.43 V, and 3.05 kOhm of degeneration
+   gives 0.19 mS, so 0.3 V now steers 48 of the 56.5 uA tail.
+
+Transimpedance low at fast_cold
+   With RF = 2.4 kOhm the TIA gave 1693 Ohm at fast_cold, because res_high_po is 15 % low at the low
+   resistor corner. RF is now 2.56 kOhm (W = 1.41 um, L = 9.9 um), 2.17 kOhm of TIA transimpedance at tt and
+   1.81 kOhm at fast_cold.
+
+Injection noise above its share
+   The injection pair adds about 62 nA instead of 40 nA. Reaching 40 nA needs about 0.1 mS, which steers
+   under 35 uA with slow_cold's 40 uA tail. The steering range was kept; the front end's noise is 119 nA at
+   tt, under the 150 nA stretch row.
+
+Bias
+----
+
+Start-up deadlock
+   The first cascode bias was a separate PMOS diode fed by an NMOS on the core gate. With the core off that
+   gate sat near VDD, the kick pulled pgate to 0 V with the cascodes still off, and IBIAS stayed near 0 at
+   every corner. The cascodes are now biased by the drop across a resistor in the core's own branches.
+
+Start-up that never switched off
+   The sense pull-down (W = 0.42 um, L = 20 um, gate on VDD) drew 2.7 uA and beat the 2.5 uA sense copy, so
+   the kick device stayed on. Its gate moved to pcascode, which is high only while the core is off.
+
+NaN at -40 C
+   The L = 20 um pull-down drove ngspice to NaN in the zero-bias transient operating point at slow_cold.
+   Two L = 8 um devices in series replace it.
+
+IBIAS low at slow_cold
+   A W = 5 um, L = 0.5 um sink on vbn lost 4.6 % to channel-length modulation, because the pfet load leaves
+   it 0.44 V of V_DS against the diode's 0.76 V, and gave 13.5 uA. IBIAS now has its own L = 4 um mirror.
+
+vref ripple of -42 dB
+   XM2's drain followed VDD, so the core current moved about 8 %/V. NMOS cascodes biased by XR6 took the
+   vref ripple to -72 dB in the block bench.
+
+Cascodes squeezed the core at slow_cold
+   XM2 was left 0.085 V of V_DS at slow_cold. The PMOS mirror was widened to lower V_SG and XR6 lengthened.
+
+Flat vref
+   A unit diode plus 47 kOhm stayed at 0.88 to 0.90 V over corners, because the PTAT I R term cancelled the
+   fall of V_GS. Two stacked weak-inversion diodes now give 1.14 V at tt, 1.29 V at slow_cold and 1.03 V at
+   fast_hot. The target of 1.10 V at fast_hot is missed by 73 mV, which only lowers the injection tail's
+   headroom there.
+
+Offset loop
+-----------
+
+Diode loads impossible at a 1.55 V input
+   A pfet_01v8 needs 0.96 to 1.3 V of V_SG at 0.1 uA, so a diode load would put the pair's drains below
+   their sources. A source follower from each drain drives the load gates, which lifts the drains 0.7 V.
+
+Follower loops oscillated
+   Each load and its follower form a local loop of two poles; the AC runs showed a margin, but a transient
+   oscillated rail to rail. 0.53 pF of MIM from each drain to VDD keeps step overshoot under 4 % at every
+   corner. The block bench prints ``loadp_pp_mv`` from an idle transient to catch a relapse.
+
+OTA gain short with one output device
+   A single W = 2 um, L = 20 um output NMOS gave about 55 dB and 0.9 mV of systematic offset. Two narrow
+   stacked devices give 65 dB.
+
+Supply ripple at fast_cold
+   The output mirror pole near 0.6 MHz stopped the two output currents from cancelling, and the ripple on
+   vctl - vref reached -40 dB. Smaller mirror gates move the pole to about 1.5 MHz, for -47 dB or better.
+
+Phase margin read at the wrong wire
+   Broken between offset_loop.vctl and tia_pair.vctl, the loop read 44 deg at 92 kHz at tt. Cint's bottom
+   plate is on vref, which also drives the injection pair, so the path through Cint and vref stayed closed
+   during the measurement. That path is positive feedback on its own, and its right-half-plane pole gave the
+   return ratio a phase lead from 10 Hz up. The OTA output now has its own pin (drive), strapped to vctl in
+   the front end, and the loop bench breaks the loop between drive and vctl, where every path passes. The
+   same circuit then reads 74 deg.
+
+Loop unity above 50 kHz
+   The block bench closes the loop with a stand-in gain of -0.75, but the front end's forward gain from
+   vctl - vref to OUTP - OUTN is near -1.25, because the post-amplifier's gain is 3 rather than 1.8. The
+   loop crossed unity at 54 kHz. Cint went from 9.1 pF to 12.7 pF (seven 30 um squares), for 39 kHz and
+   78 deg at tt.
+
+Post-amplifier
+--------------
+
+Tail in triode
+   With W = 24 um LVT devices the pair's V_GS was 0.66 V, and the tail had 0.135 V of V_DS against 0.116 V
+   of V_DSAT. W = 48 um lowers V_GS by 40 mV; with the TIA's 0.88 V output the tail has 0.24 V at tt and
+   0.16 V at slow_cold.
+
+Benches and measurements
+------------------------
+
+PWL with a repeated time
+   The PRBS generator wrote the lead-in's end and the first edge's start at the same time, which a PWL
+   refuses. A test of strictly rising times found it; the lead-in now ends where the first edge begins.
+
+Noise run stored nothing
+   ``.noise`` stores nothing while a save list is active. The noise bench has no save list.
+
+Vectors across plots
+   ngspice numbers its plots by the order of the analyses, so a vector from the AC plot was not found after
+   ``setplot noise2``. The noise bench keeps the AC plot's name in a variable and reads the vector through it.
+
+Gain of a controlled source in a loop
+   ``alter @gpd[gain] = $microamps\u`` is read as a variable named ``microampsu``. The PRBS bench writes
+   ``{$microamps}e-6``.

@@ -1,0 +1,130 @@
+# gustia
+
+gustia is a 622 Mb/s optical-receiver front end for SkyWater SKY130. It turns the current of an external
+0.3 pF photodiode into a differential voltage of at least 66 dBOhm from one 1.8 V supply (1.71 to 1.89 V,
+-40 to 85 C). A dummy TIA, sized, loaded and biased like the main TIA, sees the supply exactly as the main
+TIA does, and the post-amplifier takes the difference of the two, so ripple from a noisy neighbour arrives
+as common mode.
+
+```
+  clean PD bias                                    VDD (noisy)
+       |
+   [PD 0.3 pF]  IN                            tiap
+       +-----+--[ main TIA: M1, RD, RF ]----------+--[ post-amp     ]--+-- OUTP
+             |                                    |  [ LVT pair, RL ]  +-- OUTN
+   MIM 0.3 pF+--[ dummy TIA: M1, RD, RF ]--tian---+        |      |
+      |      |                                          senp   senn
+     VSS     +--< injection pair <-- vctl <--[ offset loop: RC, OTA, Cint to vref ]
+                   ^ vref, vbn
+   [ bias: beta multiplier + start-up ] --> vbn, vref, IBIAS (20 uA sink)
+```
+
+The offset loop senses OUTP and OUTN through an RC pre-filter, integrates on Cint and steers the injection
+pair until the differential output is zero. This removes the average photocurrent, the TIA pair's mismatch
+and the post-amplifier's offset together, and sets the low cut-off near 30 kHz. A weak-inversion beta
+multiplier with start-up biases the tails (vbn), the injection pair's reference gate (vref) and a 20 uA
+IBIAS sink for the next stage.
+
+## Pins
+
+| Pin | Direction | Function |
+|---|---|---|
+| IN | input | photodiode anode; photocurrent flows into IN |
+| OUTP, OUTN | output | differential output, OUTP - OUTN rises with light; drives one post-amplifier-sized stage |
+| IBIAS | output | 20 uA current sink for the next stage |
+| VDD | supply | 1.71 to 1.89 V |
+| VSS | supply | ground |
+
+## Blocks
+
+| Cell | File | Contents |
+|---|---|---|
+| tia_pair | cells/tia_pair.spice | main and dummy TIAs (nfet_01v8 M1, res_high_po RD and RF), dummy 0.3 pF MIM, degenerated injection pair and its tail |
+| postamp | cells/postamp.spice | nfet_01v8_lvt differential pair, res_high_po loads, 1 mA tail |
+| offset_loop | cells/offset_loop.spice | res_high_po pre-filter, OTA with a mirrored output stage, 12.7 pF Cint from vctl to vref |
+| bias | cells/bias.spice | weak-inversion beta multiplier, start-up, RC-filtered vbn and vref, IBIAS sink |
+| frontend | cells/frontend.spice | top level; straps the TIA loops and the OTA output to vctl |
+
+Each leaf cell has its own bench in `benches/blocks` (`make blocks`). The front-end benches in `benches`
+drive IN through the photodiode model (0.3 pF to a clean bias and a current source with 150 ps edges), load
+OUTP and OUTN with one more post-amplifier on its own supply, and load IBIAS with a diode-connected
+pfet_01v8.
+
+## Results
+
+Every figure below is from schematic transistors with junction areas and estimated wire loads. No layout is
+drawn yet, so no figure is from an extracted layout, and the real-number model is not built yet.
+
+<!-- results: begin -->
+Written by `python3 scripts/readme_table.py` from the spec/table.md of `signoff run signoff/gustia.toml --only lock,logic,spec`.
+
+| Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
+|---|---|---|---|---|---|---|---|
+| differential transimpedance at 10 MHz | at least 66 | 74.079 | dBOhm | fast_hot | 74.079 | 78.098 | met on the schematic |
+| -3 dB bandwidth of the differential transimpedance | at least 350 | 799.18 | MHz | slow_hot | 799.18 | 1063.7 | met on the schematic |
+| TIA loop phase margin, main and dummy | at least 50 | 85.964 | deg | slow_cold | 85.964 | 94.851 | met on the schematic |
+| offset-cancellation loop phase margin | at least 60 | 76.947 | deg | slow_cold | 76.947 | 79.914 | met on the schematic |
+| supply to differential output, worst from 1 kHz to 100 MHz | at most -20 | -34.555 | dB | slow_hot | -49.881 | -34.555 | met on the schematic |
+| supply to differential output, every mismatch sample | at most -20 | -45.071 | dB | tt sample 13 | -52.568 | -45.071 | met on the schematic |
+| supply to differential output, stretch | at most -30 | -34.555 | dB | slow_hot | -49.881 | -34.555 | met on the schematic (stretch) |
+| untrimmed differential output offset from the operating point | at most 5 | 3.4053 | mV | tt sample 21 | 0.015789 | 3.4053 | met on the schematic |
+| input-referred noise current, output noise to 500 MHz over midband transimpedance | at most 200 | 118.72 | nA | tt | 118.72 | 118.72 | met on the schematic |
+| input-referred noise current, stretch | at most 150 | 118.72 | nA | tt | 118.72 | 118.72 | met on the schematic (stretch) |
+| supply power from a transient | at most 9 | 6.0479 | mW | tt | 6.0479 | 6.0479 | met on the schematic |
+| eye opening about 0 V, share of Ipp x 1995 Ohm, worst of 10 and 50 uA patterns | at least 70 | 318.23 | % | tt | 318.23 | 330.91 | met on the schematic |
+| eye opening about 0 V, share of Ipp x 1995 Ohm, worst of 10 and 50 uA patterns | at least 70 | 245.9 | % | fast_cold | 245.9 | 399.94 | met on the schematic |
+| bias reference current after fast and slow supply ramps | at least 10, at most 40 | 14.757 | uA | slow_cold | 14.757 | 26.474 | met on the schematic |
+| model bandwidth against the transistors at the same corner | at most 10 |  | % |  |  |  | not measured |
+| long PRBS7 eye from the model, recorded | no limit |  | % |  |  |  | not measured (stretch) |
+| offset-loop settling after power-up with data, from the model, recorded | no limit |  | us |  |  |  | not measured (stretch) |
+<!-- results: end -->
+
+## Running it
+
+You need ngspice 45, the sky130A PDK under `$PDK_ROOT`, Python 3 with numpy and pytest, and `signoff`, the
+project's sign-off tool. `signoff` runs every bench at every corner and mismatch sample and holds each figure
+to the specification's limits. Only a run that ends in SIGNOFF PASS is signed off; SIGNOFF OPEN means that
+everything that failed is listed in `signoff/pending`.
+
+Run the front end's PRBS7 eye at tt:
+
+    make eye
+
+Run the tests and the whole sign-off (this is what CI runs, through `.ci/run`):
+
+    make check
+
+One bench at one corner, while designing:
+
+    make bench BENCH=ac CORNER=slow_cold
+
+| Bench | Prints |
+|---|---|
+| ac | tz_dbohm at 10 MHz, bw_mhz, low_cutoff_khz, dark and at 25 uA average |
+| loop | tia_pm_deg (main and dummy), offset_pm_deg, by double injection; only falling unity crossings count |
+| psrr | supply_gain_db from 1 kHz to 100 MHz, vref_ripple_db, vbn_ripple_db, dark and at 25 uA |
+| offset | offset_mv and vctl_ref_mv from the operating point, dark and at 25 uA |
+| noise | noise_na, output noise integrated from 1 kHz to 500 MHz over the transimpedance at 10 MHz |
+| power | power_mw, mean supply power of a transient at 25 uA |
+| prbs | eye_pct and mean_mv of PRBS7 at 10 and 50 uA peak to peak (`gustia/eye.py`) |
+| startup | iref_ua, the IBIAS current after 1 us and 1 ms supply ramps |
+
+The PRBS7 pattern (x^7 + x^6 + 1) is written by `python3 -m gustia.prbs` into `build/prbs` when you run
+`make`. It holds the pattern's average for 5 ns before the first edge, so the offset loop is settled at the
+start of the transient. Three periods are simulated and the last two are measured.
+
+## Bring-up
+
+1. Check the bias first: IBIAS should sink 14 to 28 uA, and the supply current should be near 3.4 mA at 1.8 V.
+2. Check the output level: with no light, OUTP and OUTN sit near VDD - 0.23 V and within a few mV of each
+   other.
+3. Apply a constant photocurrent of up to 25 uA and check that OUTP - OUTN returns to within a few mV in
+   about 20 us, as the offset loop settles.
+4. Drive a light step or a PRBS pattern and look at OUTP - OUTN: it rises with light by about 6.6 kOhm times
+   the photocurrent swing at tt.
+
+## Documents
+
+- `doc/design_review.rst`: the review of the architecture, with the test or run that covers each finding.
+- `doc/design_notes.rst`: failures met during design, with cause and fix.
+- `signoff/pending`: every row not yet met and every part not yet built, with its reason.
