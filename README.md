@@ -56,7 +56,7 @@ Every figure below is from schematic transistors with junction areas and estimat
 drawn yet, so no figure is from an extracted layout, and the real-number model is not built yet.
 
 <!-- results: begin -->
-Written by `python3 scripts/readme_table.py` from the spec/table.md of `signoff run signoff/gustia.toml --only lock,logic,spec`.
+Written by `python3 scripts/readme_table.py` from the spec/table.md of `signoff run signoff/gustia.toml`.
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
