@@ -21,7 +21,7 @@ as common mode.
 
 The offset loop senses OUTP and OUTN through an RC pre-filter, integrates on Cint and steers the injection
 pair until the differential output is zero. This removes the average photocurrent, the TIA pair's mismatch
-and the post-amplifier's offset together, and sets the low cut-off near 30 kHz. A weak-inversion beta
+and the post-amplifier's offset together, and sets the low cut-off near 32 kHz (ac bench at tt). A weak-inversion beta
 multiplier with start-up biases the tails (vbn), the injection pair's reference gate (vref) and a 20 uA
 IBIAS sink for the next stage.
 
@@ -115,13 +115,14 @@ start of the transient. Three periods are simulated and the last two are measure
 
 ## Bring-up
 
-1. Check the bias first: IBIAS should sink 14 to 28 uA, and the supply current should be near 3.4 mA at 1.8 V.
+1. Check the bias first: IBIAS should sink 14 to 28 uA (startup bench, every corner), and the supply current
+   should be near 3.4 mA at 1.8 V (power bench at tt).
 2. Check the output level: with no light, OUTP and OUTN sit near VDD - 0.23 V and within a few mV of each
-   other.
+   other (offset bench at tt).
 3. Apply a constant photocurrent of up to 25 uA and check that OUTP - OUTN returns to within a few mV in
    about 20 us, as the offset loop settles.
 4. Drive a light step or a PRBS pattern and look at OUTP - OUTN: it rises with light by about 6.6 kOhm times
-   the photocurrent swing at tt.
+   the photocurrent swing at tt (ac bench).
 
 ## Documents
 
