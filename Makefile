@@ -15,7 +15,7 @@ build/prbs/prbs7.spice: gustia/prbs.py
 # the project's test command: the tests, then a whole sign-off of every configuration
 check: all
 	status=0; \
-	$(PYTHON) -m pytest -v tests || status=1; \
+	$(MAKE) test || status=1; \
 	for config in $(CONFIGS); do signoff run $$config || status=1; done; \
 	exit $$status
 
@@ -37,7 +37,7 @@ eye: all
 bench: all
 	signoff sim $(CONFIG) $(BENCH) --corner $(CORNER)
 
-# each block's own bench at tt
+# each block's own bench at one corner, tt unless CORNER is given
 blocks:
 	for name in tia_pair postamp offset_loop bias; do signoff sim $(CONFIG) $${name}_tt --corner $(CORNER) || exit 1; done
 
