@@ -1,31 +1,47 @@
-Front end supply rejection
+Front end supply and ground rejection
 
 .include cells/frontend.spice
 .include benches/fixture.spice
 
-Vdd VDD 0 dc {vdd} ac 1
+* The chip's ground vssc may move against the board's ground 0; VDD rides on
+* it. The photodiode's bias, PDREF and the next stage stay on the board.
+Vgnd vssc 0 dc 0 ac 0
+Vdd VDD vssc dc {vdd} ac 0
 Ipd pdbias IN dc 0
-Xdut IN OUTP OUTN IBIAS VDD 0 frontend
+Xdut IN pdbias OUTP OUTN IBIAS VDD vssc frontend
 
 .control
 set num_threads=1
-save v(outp) v(outn) v(xdut.vref) v(xdut.vbn)
+save v(outp) v(outn) v(xdut.vref) v(xdut.vbn) v(vssc)
 
 * sweep dark, then at the 50 uA pattern's average
 foreach average 0 25.2e-6
   alter @ipd[dc] = $average
+  echo "psrr: photocurrent $average A"
+
+  * VDD alone moves
+  alter @vdd[acmag] = 1
   ac dec 100 1k 100meg
   let gain = db(v(outp) - v(outn))
-  let vref_gain = db(v(xdut.vref))
-  let vbn_gain = db(v(xdut.vbn))
+  let vref_gain = db(v(xdut.vref) - v(vssc))
+  let vbn_gain = db(v(xdut.vbn) - v(vssc))
   meas ac sg_worst max gain
   meas ac vref_worst max vref_gain
   meas ac vbn_worst max vbn_gain
   let supply_gain_db = sg_worst
   let vref_ripple_db = vref_worst
   let vbn_ripple_db = vbn_worst
-  echo "psrr: photocurrent $average A"
   print supply_gain_db vref_ripple_db vbn_ripple_db
+  alter @vdd[acmag] = 0
+
+  * the chip's ground and VDD move together against the board
+  alter @vgnd[acmag] = 1
+  ac dec 100 1k 100meg
+  let ggain = db(v(outp) - v(outn))
+  meas ac gg_worst max ggain
+  let ground_gain_db = gg_worst
+  print ground_gain_db
+  alter @vgnd[acmag] = 0
 end
 .endc
 .end

@@ -1,8 +1,8 @@
 * Front end top level
-.subckt frontend IN OUTP OUTN IBIAS VDD VSS
+.subckt frontend IN PDREF OUTP OUTN IBIAS VDD VSS
 
 * TIA pair, loops strapped
-Xtia IN IN dummy dummy tiap tian vctl vref vbn VDD VSS tia_pair
+Xtia IN IN dummy dummy PDREF tiap tian vctl vref vbn VDD VSS tia_pair
 
 * post-amplifier; the TIAs invert, so the main output feeds inn
 Xpost tian tiap OUTP OUTN vbn VDD VSS postamp

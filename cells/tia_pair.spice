@@ -1,5 +1,5 @@
 * TIA pair with offset injection
-.subckt tia_pair inp fbp inn fbn outp outn vctl vref vbn VDD VSS
+.subckt tia_pair inp fbp inn fbn cref outp outn vctl vref vbn VDD VSS
 
 * main TIA
 XM1P outp inp VSS VSS sky130_fd_pr__nfet_01v8 W=60 L=0.15 nf=12 ad=8.7 as=10.15 pd=63.48 ps=74.06 $ W sets V_GS = 0.8 V and gm = 13 mS at 1.15 mA
@@ -10,7 +10,11 @@ XRFP outp fbp VSS sky130_fd_pr__res_high_po W=1.41 L=9.9 $ 2.56 kOhm, transimped
 XM1N outn inn VSS VSS sky130_fd_pr__nfet_01v8 W=60 L=0.15 nf=12 ad=8.7 as=10.15 pd=63.48 ps=74.06 $ matches XM1P
 XRDN VDD outn VSS sky130_fd_pr__res_high_po W=5.73 L=12.8 $ matches XRDP
 XRFN outn fbn VSS sky130_fd_pr__res_high_po W=1.41 L=9.9 $ matches XRFP
-XCPD inn VSS sky130_fd_pr__cap_mim_m3_1 W=12.1 L=12.1 $ 0.3 pF, the photodiode's capacitance
+* The dummy's capacitor returns to cref, which the board ties to the
+* photodiode's bias, so that a move of the chip's ground against the board
+* reaches both inputs alike. Top plate on inn: the bottom plate's
+* capacitance to the substrate then loads cref, a board node, not inn.
+XCPD inn cref sky130_fd_pr__cap_mim_m3_1 W=12.1 L=12.1 $ 0.3 pF, the photodiode's capacitance
 
 * injection pair
 * Its degeneration is lighter than a 40 nA noise share would allow (it adds

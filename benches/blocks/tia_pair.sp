@@ -23,7 +23,7 @@ Itp 0 inp dc 0 ac 0
 Vtn inn fbn dc 0 ac 0
 Itn 0 inn dc 0 ac 0
 
-Xdut inp fbp inn fbn outp outn vctl vref vbn VDD 0 tia_pair
+Xdut inp fbp inn fbn pdbias outp outn vctl vref vbn VDD 0 tia_pair
 
 * next stage, main output on its inn
 Vddl VDDL 0 {vdd} ac 0

@@ -30,6 +30,7 @@ IBIAS sink for the next stage.
 | Pin | Direction | Function |
 |---|---|---|
 | IN | input | photodiode anode; photocurrent flows into IN |
+| PDREF | input | return of the dummy's 0.3 pF; tie on the board to the photodiode's cathode bias, beside it, so that both TIA inputs see the same reference when the chip's ground moves |
 | OUTP, OUTN | output | differential output, OUTP - OUTN rises with light; drives one post-amplifier-sized stage |
 | IBIAS | output | 20 uA current sink for the next stage |
 | VDD | supply | 1.71 to 1.89 V |
