@@ -14,11 +14,12 @@ set num_threads=1
 foreach average 0 25.2e-6
   alter @ipd[dc] = $average
   op
-  let offset_mv = abs(v(outp) - v(outn)) * 1e3
+  let offset_signed_mv = (v(outp) - v(outn)) * 1e3
+  let offset_mv = abs(offset_signed_mv)
   let vctl_ref_mv = (v(xdut.vctl) - v(xdut.vref)) * 1e3
   let output_cm_v = (v(outp) + v(outn)) / 2
   echo "offset: photocurrent $average A"
-  print offset_mv vctl_ref_mv output_cm_v
+  print offset_mv offset_signed_mv vctl_ref_mv output_cm_v
 end
 .endc
 .end

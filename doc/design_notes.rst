@@ -116,3 +116,23 @@ Vectors across plots
 Gain of a controlled source in a loop
    ``alter @gpd[gain] = $microamps\u`` is read as a variable named ``microampsu``. The PRBS bench writes
    ``{$microamps}e-6``.
+
+Front end
+---------
+
+Operating point reached only through gmin stepping
+   Every operating point, tt included, converges only through ngspice's dynamic gmin stepping, so a bias
+   loop or the start-up could in principle settle in a state that a real power-up never reaches. The
+   opcheck bench compares the .op state with the state that a transient settles to 400 us after the
+   supply ramps from 0 V in 1 us with every node starting at 0 V (uic), dark and at 25.2 uA. Run with
+   ``make opcheck`` (``signoff sim signoff/gustia.toml opcheck`` at tt, slow_cold, slow_hot, fast_cold
+   and fast_hot), the two states agree at every corner within 4 pA of IBIAS, 0.8 uV of vctl - vref and
+   0.5 uV of OUTP and OUTN. IBIAS at 0.2 us, with the supply at 0.36 V, is 0.02 uA, so the transient does
+   start from the off state. No figure comes from a false operating point, and no circuit change was made.
+
+Ground bounce into the main input alone
+   The dummy's 0.3 pF first returned to VSS while the photodiode returns to its bias on the board. With the
+   chip's ground moving against the board, OUTP - OUTN followed the bounce at +1.9 dB at tt (psrr bench with
+   PDREF strapped to the chip's ground, ``signoff sim signoff/gustia.toml psrr --corner tt``). The dummy's
+   capacitor now returns to the pin PDREF, which the board ties to the photodiode's bias, and the same bench
+   gives -60.9 dB.

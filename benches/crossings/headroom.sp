@@ -1,0 +1,81 @@
+Front end headroom at one corner
+
+.include cells/tia_pair.spice
+.include cells/postamp.spice
+.include cells/offset_loop.spice
+.include cells/bias.spice
+.include benches/fixture.spice
+
+* front end wired as cells/frontend.spice, with vctl held by a source
+* Holding vctl lets the deck sweep the injection pair and keep the loop's state
+* on a '1' bit. At the null the OTA's output current is near zero, as in the loop.
+Vdd VDD 0 {vdd}
+Ipd pdbias IN dc 0
+Xtia IN IN dummy dummy pdbias tiap tian vctl vref vbn VDD 0 tia_pair
+Xpost tian tiap OUTP OUTN vbn VDD 0 postamp
+Xoffset OUTP OUTN vctl vctl vref vbn VDD 0 offset_loop
+Xbias vbn vref IBIAS VDD 0 bias
+Vctl vctl vref dc 0
+
+.control
+set num_threads=1
+
+* steer the injection pair dark, with the bias block's tail current and vref
+op
+let inj_tail_ua = (@m.xtia.xmip.msky130_fd_pr__nfet_01v8[id] + @m.xtia.xmin.msky130_fd_pr__nfet_01v8[id]) * 1e6
+let vref_v = v(vref)
+let postamp_tail_dark_v = @m.xpost.xm3.msky130_fd_pr__nfet_01v8[vds] - @m.xpost.xm3.msky130_fd_pr__nfet_01v8[vdsat]
+let injection_tail_v = @m.xtia.xmt.msky130_fd_pr__nfet_01v8[vds] - @m.xtia.xmt.msky130_fd_pr__nfet_01v8[vdsat]
+print inj_tail_ua vref_v postamp_tail_dark_v injection_tail_v
+* Keep figures in variables, because each analysis opens a new plot.
+set dark_tail = "$&postamp_tail_dark_v"
+
+alter @vctl[dc] = 0.3
+op
+let steer_high = (@m.xtia.xmip.msky130_fd_pr__nfet_01v8[id] - @m.xtia.xmin.msky130_fd_pr__nfet_01v8[id]) * 1e6
+let drain_main_high_v = @m.xtia.xmip.msky130_fd_pr__nfet_01v8[vds] - @m.xtia.xmip.msky130_fd_pr__nfet_01v8[vdsat]
+let injection_tail_high_v = @m.xtia.xmt.msky130_fd_pr__nfet_01v8[vds] - @m.xtia.xmt.msky130_fd_pr__nfet_01v8[vdsat]
+print steer_high drain_main_high_v injection_tail_high_v
+set steer_high = "$&steer_high"
+set drain_high = "$&drain_main_high_v"
+
+alter @vctl[dc] = -0.3
+op
+let steer_low = (@m.xtia.xmin.msky130_fd_pr__nfet_01v8[id] - @m.xtia.xmip.msky130_fd_pr__nfet_01v8[id]) * 1e6
+let drain_dummy_low_v = @m.xtia.xmin.msky130_fd_pr__nfet_01v8[vds] - @m.xtia.xmin.msky130_fd_pr__nfet_01v8[vdsat]
+let injection_tail_low_v = @m.xtia.xmt.msky130_fd_pr__nfet_01v8[vds] - @m.xtia.xmt.msky130_fd_pr__nfet_01v8[vdsat]
+print steer_low drain_dummy_low_v injection_tail_low_v
+
+* take the smaller side of each
+let inj_range_ua = min($steer_high, steer_low)
+let injection_drain_v = min($drain_high, drain_dummy_low_v)
+print inj_range_ua injection_drain_v
+
+* find the control voltage that nulls the 50 uA pattern's average
+alter @ipd[dc] = 25.2u
+dc vctl -0.3 0.3 0.005
+let out_diff = v(outp) - v(outn)
+meas dc null_v when out_diff=0
+set null = "$&null_v"
+
+* hold the null, at the average and on a '1' bit
+alter @vctl[dc] = $null
+op
+let vctl_ref_mv = $null * 1e3
+let postamp_tail_average_v = @m.xpost.xm3.msky130_fd_pr__nfet_01v8[vds] - @m.xpost.xm3.msky130_fd_pr__nfet_01v8[vdsat]
+let ota_tail_v = @m.xoffset.xmt.msky130_fd_pr__nfet_01v8[vds] - @m.xoffset.xmt.msky130_fd_pr__nfet_01v8[vdsat]
+let ota_pair_v = @m.xoffset.xm1.msky130_fd_pr__nfet_01v8[vds] - @m.xoffset.xm1.msky130_fd_pr__nfet_01v8[vdsat]
+let ota_source_v = abs(@m.xoffset.xm5.msky130_fd_pr__pfet_01v8[vds]) - abs(@m.xoffset.xm5.msky130_fd_pr__pfet_01v8[vdsat])
+let ota_sink_v = @m.xoffset.xm8.msky130_fd_pr__nfet_01v8[vds] + @m.xoffset.xm8s.msky130_fd_pr__nfet_01v8[vds] - @m.xoffset.xm8s.msky130_fd_pr__nfet_01v8[vdsat]
+let output_cm_v = (v(outp) + v(outn)) / 2
+let tia_output_v = v(tiap)
+print vctl_ref_mv output_cm_v tia_output_v postamp_tail_average_v ota_tail_v ota_pair_v ota_source_v ota_sink_v
+set average_tail = "$&postamp_tail_average_v"
+
+alter @ipd[dc] = 50.4u
+op
+let postamp_tail_one_v = @m.xpost.xm3.msky130_fd_pr__nfet_01v8[vds] - @m.xpost.xm3.msky130_fd_pr__nfet_01v8[vdsat]
+let postamp_tail_v = min(min($dark_tail, $average_tail), postamp_tail_one_v)
+print postamp_tail_one_v postamp_tail_v
+.endc
+.end
