@@ -136,3 +136,19 @@ Ground bounce into the main input alone
    PDREF strapped to the chip's ground, ``signoff sim signoff/gustia.toml psrr --corner tt``). The dummy's
    capacitor now returns to the pin PDREF, which the board ties to the photodiode's bias, and the same bench
    gives -60.9 dB.
+
+Ground gain at the capacitor corners
+   PDREF gives -60.9 dB of ground gain at tt, but -14.0 dB at slow_hot, -14.1 dB at slow_cold and -18.6 dB
+   at both fast corners, against the project's -20 dB (``signoff sim signoff/gustia.toml psrr --corner
+   NAME``). The kit's MIM is 13 % high or low at those corners while the photodiode stays at 0.3 pF, and the
+   difference current sees the full transimpedance. Three attempts are recorded:
+
+   1. PDREF, the MIM's bottom plate to the photodiode's bias: worst -14.0 dB (slow_hot).
+   2. The plates reversed: unchanged at slow_hot and fast_hot (-14.0 and -18.7 dB), because the kit's MIM
+      model carries no plate capacitance to the substrate. The plate order only matters after extraction.
+   3. The MIM resized by hand to 0.300 pF at slow_hot (W = L = 11.37 um, a run only, not a design): -47.3 dB
+      of ground gain and -47.2 dB of supply gain. This is what a dummy capacitance trimmed at bring-up would
+      reach, and it shows that the capacitance difference is the whole cause.
+
+   A fixed MIM can't meet the row at every corner, so ground_gain stays in signoff/pending with its best
+   figure. The fix is a trimmed dummy capacitance, which needs more pins and its own review.

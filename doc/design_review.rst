@@ -94,3 +94,95 @@ fix changes a port of offset_loop.
      - The OTA output has its own pin, drive, strapped to vctl in the front end, and the loop bench breaks the
        offset loop between drive and vctl, where every path of the loop passes.
      - loop bench (offset_loop_phase_margin) at every corner
+
+Review of the first cut
+-----------------------
+
+The landed front end was read cell by cell and bench by bench and run through decks that are not the
+project's (other input networks, a moving ground, other patterns). The findings below were then reproduced
+with the project's benches, which name the run in the last column.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 28
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 10
+     - The photodiode returns to its clean bias on the board and the dummy's MIM returned to the chip's VSS.
+       With the chip's ground and VDD moving together against the board, OUTP - OUTN followed the bounce at
+       +1.9 dB at tt (psrr bench with PDREF strapped to the chip's ground), about 40 dB worse than the VDD
+       path.
+     - major
+     - The dummy's MIM returns to a new pin, PDREF, which the board ties to the photodiode's bias beside it.
+       The psrr bench now gives -60.9 dB at tt. At the other corners the MIM no longer equals the photodiode,
+       see finding 14.
+     - psrr bench (ground_gain_db, dark and at 25 uA); the project's row ground_gain, at most -20 dB at every
+       corner
+   * - 11
+     - The worst untrimmed offset was 3.41 mV of 30 seeds against 5 mV, and 30 seeds cannot show the tail.
+     - minor
+     - None needed. Of 300 seeds at tt the worst is 4.02 mV (seed 218, at 25 uA), with a mean of 0.19 mV and
+       a sigma of 1.38 mV, so no seed crosses 5 mV.
+     - ``make mismatch``, recorded in doc/mismatch.md
+   * - 12
+     - Every operating point is reached only through dynamic gmin stepping, so a bias loop or the start-up
+       could settle in a state that the power-up transient does not reach.
+     - minor
+     - None needed. The .op state equals the state that a supply ramp from 0 V settles to, within 4 pA of
+       IBIAS and 1 uV of vctl - vref, OUTP and OUTN, at every locked corner (doc/design_notes.rst).
+     - ``make opcheck`` (opcheck bench at the five locked corners)
+   * - 13
+     - Capacitance on IN that the dummy does not carry (a pad and its ESD) lowers the bandwidth and unbalances
+       the pair.
+     - minor
+     - Bandwidth kept at least 420 MHz at every corner with the core extracted; the datasheet shows bandwidth
+       and supply gain against extra capacitance on IN.
+     - the project's row bandwidth_budget (ac bench, every corner); datasheet curves in the third release
+
+Review of the PDREF pin
+-----------------------
+
+The new pin changes the architecture, so it was reviewed in the same way as the plan: by a reviewer with only
+the specification, the plan and a description of the change, working concrete cases at the worst corner with
+a stand-in circuit built from the plan's figures and the kit's models. Its figures were then checked on the
+front end with the psrr bench (``signoff sim signoff/gustia.toml psrr --corner NAME``).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 28
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 14
+     - The MIM follows the kit's capacitor corner and the photodiode does not: 0.340 pF with cap high and
+       0.263 pF with cap low against a fixed 0.3 pF. The front end's ground gain is -14.0 dB at slow_hot,
+       -14.1 dB at slow_cold and -18.6 dB at both fast corners, against -20 dB. The same difference sets the
+       supply gain at slow_hot (-34.6 dB). With the MIM resized by hand to 0.300 pF at slow_hot, ground gain is
+       -47.3 dB and supply gain -47.2 dB, so the difference of capacitance is the whole cause.
+     - major
+     - Not fixed in this release. A fixed on-chip MIM can't track an external part over the kit's +-13 %, so
+       the dummy needs a capacitance trimmed at bring-up (MIM segments switched by board-strapped pins, which
+       adds pins and another review). The row ground_gain stays pending with its best figure.
+     - psrr bench at every corner (ground_gain); signoff/pending
+   * - 15
+     - A board that ties PDREF to VDD (both are 1.8 V) raises the supply gain to about -2 dB; PDREF on VSS or
+       left open brings back the first cut's ground gain; a series resistor of 470 Ohm or more in PDREF gives
+       worse than -20 dB at tt (stand-in figures).
+     - minor
+     - The pin table says to tie PDREF to the photodiode's cathode beside the photodiode, with no series part
+       and never to VDD or VSS, and the bring-up checks it with a tone on the photodiode's bias.
+     - README (pins, bring-up)
+   * - 16
+     - The cell's comment said that the MIM's bottom plate has 10 to 20 % of the MIM to the substrate. Magic's
+       rules give about 4 fF for a 12 um plate over the substrate, 1.5 % of the MIM.
+     - minor
+     - The comment now gives the extracted figure for cref. The plate choice stands, because it keeps that
+       capacitance off inn.
+     - extraction of the drawn core (build/extracted/tia_pair.spice)

@@ -16,6 +16,7 @@ Vctl vctl vref dc 0
 Vpd pdbias 0 {1.8 + 0}
 Cpd inp pdbias 0.3p
 Iin 0 inp dc 0 ac 0
+Iinn 0 inn dc 0 ac 0
 
 * loop breaks with idle probes
 Vtp inp fbp dc 0 ac 0
@@ -81,6 +82,15 @@ meas ac bw_hz when tz=tz_3db fall=1
 let tia_bw_mhz = bw_hz / 1e6
 echo "tia_bw_mhz = $&tia_bw_mhz"
 alter @iin[acmag] = 0
+
+* measure the dummy's transimpedance the same way
+alter @iinn[acmag] = 1
+ac dec 100 1meg 20g
+let tz_dummy = abs(v(outp) - v(outn))
+meas ac tz_dummy_10m find tz_dummy at=10meg
+let tz_match_pct = 100 * abs($tz_text - tz_dummy_10m) / $tz_text
+echo "tz_match_pct = $&tz_match_pct"
+alter @iinn[acmag] = 0
 
 * inject voltage into the main loop
 alter @vtp[acmag] = 1

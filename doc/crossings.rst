@@ -1,0 +1,721 @@
+Crossing corners
+================
+
+The locked corners move process, passives, supply and temperature together: slow transistors meet high
+resistors and capacitors at 1.71 V, and fast transistors meet low ones at 1.89 V. The crossing corners pull
+them apart inside the specification's ranges (1.71 to 1.89 V, -40 to 85 C), so that a block which relies on
+one of them tracking another shows up. Each block's own bench runs once at every crossing, and a front-end
+headroom bench reads the saturation margins with the bias block's own currents and vref. CI runs none of
+this.
+
+Corners
+-------
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Transistors
+     - Resistors and capacitors
+     - VDD (V)
+     - Temperature (C)
+   * - slow_cold
+     - ss
+     - high
+     - 1.71
+     - -40
+   * - fast_hot_1v71
+     - ff
+     - low
+     - 1.71
+     - 85
+   * - ss_low_rc_cold
+     - ss
+     - low
+     - 1.71
+     - -40
+   * - ss_low_rc_hot
+     - ss
+     - low
+     - 1.71
+     - 85
+   * - ff_high_rc_cold
+     - ff
+     - high
+     - 1.71
+     - -40
+   * - ff_high_rc_hot
+     - ff
+     - high
+     - 1.71
+     - 85
+
+slow_cold is also a locked corner. The other locked corners (tt, slow_hot, fast_cold and fast_hot) are
+repeated in the configuration, so that every table below has them beside the crossings.
+
+Running the crossings
+---------------------
+
+``benches/crossings.toml`` holds the corners, the benches and the rows. Run all of them with::
+
+    make crossings
+
+which runs ``signoff run benches/crossings.toml -j 2`` and leaves its tables in
+``build/signoff/crossings/spec``. To run one bench at one corner::
+
+    signoff sim benches/crossings.toml headroom --corner ss_low_rc_hot
+
+.. list-table::
+   :header-rows: 1
+
+   * - Bench
+     - Deck
+     - What it holds
+   * - tia_pair
+     - ``benches/blocks/tia_pair.sp``
+     - Main and dummy TIA with an ideal 20 uA bias unit and vref at 1.15 V, loaded by a post-amplifier.
+   * - postamp
+     - ``benches/blocks/postamp.sp``
+     - Post-amplifier with its input at 0.88 V and an ideal 20 uA bias unit, loaded by the next stage.
+   * - offset_loop
+     - ``benches/blocks/offset_loop.sp``
+     - Offset loop closed through a stand-in front end of gain -0.75, with an ideal 20 uA bias unit.
+   * - bias
+     - ``benches/blocks/bias.sp``
+     - Bias block after 1 us and 1 ms supply ramps, with its vbn, vref and IBIAS loads.
+   * - headroom
+     - ``benches/crossings/headroom.sp``
+     - The four cells wired as in ``cells/frontend.spice``, with vctl held by a source. It reads V_DS over
+       V_DSAT dark, at the 50 uA pattern's average (25.2 uA) with the offset nulled, and on a 50.4 uA '1'
+       bit with vctl held at that null.
+
+The rows are the specification's stability limits and the architecture's budgets that must hold at every
+corner. Where the architecture asks for a device to stay saturated, the row asks for V_DS of at least V_DSAT
+as the kit's BSIM4 model reports it. The headroom bench reads device parameters by instance name, so it
+needs schematic netlists.
+
+Results
+-------
+
+Every figure below is from ``signoff run benches/crossings.toml -j 2`` on schematic transistors with
+junction areas and estimated wire loads. The run ends in SIGNOFF FAIL: 23 of 24 rows are met, and the
+post-amplifier tail headroom is missed at ss_low_rc_hot and at the locked slow_hot corner. A figure with no
+limit is printed by the same bench and judged by no row.
+
+TIA pair
+~~~~~~~~
+
+.. list-table::
+   :header-rows: 1
+   :stub-columns: 1
+
+   * - Figure
+     - Limit
+     - slow_cold
+     - fast_hot_1v71
+     - ss_low_rc_cold
+     - ss_low_rc_hot
+     - ff_high_rc_cold
+     - ff_high_rc_hot
+     - tt
+     - slow_hot
+     - fast_cold
+     - fast_hot
+   * - Main loop phase margin (deg)
+     - ≥ 50
+     - 84.4
+     - 94.8
+     - 86.5
+     - 87.8
+     - 88.8
+     - 92.8
+     - 87.9
+     - 85.8
+     - 91.1
+     - 94.4
+   * - Dummy loop phase margin (deg)
+     - ≥ 50
+     - 84.8
+     - 94.5
+     - 86.1
+     - 87.3
+     - 89.1
+     - 93.1
+     - 87.9
+     - 86.3
+     - 90.8
+     - 94.1
+   * - Transimpedance at 10 MHz (Ohm)
+     - ≥ 1700
+     - 2422
+     - 1812
+     - 1794
+     - 1868
+     - 2434
+     - 2453
+     - 2166
+     - 2519
+     - 1811
+     - 1833
+   * - Bandwidth (MHz)
+     - ≥ 650
+     - 1043
+     - 868
+     - 1292
+     - 1130
+     - 925
+     - 700
+     - 1026
+     - 903
+     - 1154
+     - 902
+   * - Drop across RD (V)
+     - ≥ 0.7
+     - 0.786
+     - 0.893
+     - 0.784
+     - 0.820
+     - 0.884
+     - 0.899
+     - 0.923
+     - 0.824
+     - 1.051
+     - 1.056
+   * - Injection range (uA)
+     - ≥ 35
+     - 47.5
+     - 48.0
+     - 52.2
+     - 49.3
+     - 46.6
+     - 39.8
+     - 48.0
+     - 43.8
+     - 51.1
+     - 48.6
+
+Post-amplifier
+~~~~~~~~~~~~~~
+
+.. list-table::
+   :header-rows: 1
+   :stub-columns: 1
+
+   * - Figure
+     - Limit
+     - slow_cold
+     - fast_hot_1v71
+     - ss_low_rc_cold
+     - ss_low_rc_hot
+     - ff_high_rc_cold
+     - ff_high_rc_hot
+     - tt
+     - slow_hot
+     - fast_cold
+     - fast_hot
+   * - Differential gain
+     - ≥ 1.5
+     - 3.80
+     - 2.37
+     - 3.01
+     - 2.50
+     - 3.45
+     - 2.94
+     - 3.06
+     - 3.19
+     - 2.83
+     - 2.39
+   * - Bandwidth (GHz)
+     - ≥ 1.0
+     - 2.52
+     - 3.88
+     - 3.48
+     - 3.40
+     - 3.09
+     - 2.91
+     - 3.06
+     - 2.45
+     - 4.08
+     - 3.89
+   * - Tail node at a 0.88 V input (V)
+     - 
+     - 0.156
+     - 0.322
+     - 0.159
+     - 0.204
+     - 0.274
+     - 0.317
+     - 0.239
+     - 0.201
+     - 0.292
+     - 0.335
+
+Offset loop
+~~~~~~~~~~~
+
+The bench biases the OTA from an ideal current, so its transistor figures depend only on process, supply
+and temperature. The unity-gain frequency also follows Cint, which moves with the capacitor corner.
+
+.. list-table::
+   :header-rows: 1
+   :stub-columns: 1
+
+   * - Figure
+     - Limit
+     - slow_cold
+     - fast_hot_1v71
+     - ss_low_rc_cold
+     - ss_low_rc_hot
+     - ff_high_rc_cold
+     - ff_high_rc_hot
+     - tt
+     - slow_hot
+     - fast_cold
+     - fast_hot
+   * - Phase margin (deg)
+     - ≥ 60
+     - 82.2
+     - 83.7
+     - 82.7
+     - 84.0
+     - 81.6
+     - 83.3
+     - 83.1
+     - 83.7
+     - 82.2
+     - 83.7
+   * - OTA DC gain (dB)
+     - ≥ 50
+     - 64.9
+     - 64.4
+     - 64.9
+     - 63.6
+     - 65.6
+     - 64.4
+     - 65.3
+     - 63.6
+     - 66.5
+     - 65.6
+   * - DC loop gain (dB)
+     - ≥ 46
+     - 62.4
+     - 61.9
+     - 62.4
+     - 61.2
+     - 63.1
+     - 61.9
+     - 62.8
+     - 61.2
+     - 64.0
+     - 63.1
+   * - Unity-gain frequency (kHz)
+     - 5 to 100
+     - 26.2
+     - 22.5
+     - 33.2
+     - 20.3
+     - 29.0
+     - 17.8
+     - 23.4
+     - 16.0
+     - 37.2
+     - 22.8
+   * - OTA gm (uS)
+     - 
+     - 3.17
+     - 2.15
+     - 3.17
+     - 1.94
+     - 3.51
+     - 2.15
+     - 2.52
+     - 1.94
+     - 3.54
+     - 2.17
+
+Bias
+~~~~
+
+IBIAS has two rows: 10 to 40 uA after either ramp, as in the locked start-up row, and the architecture's
+budget of 14 to 28 uA after the slow ramp.
+
+.. list-table::
+   :header-rows: 1
+   :stub-columns: 1
+
+   * - Figure
+     - Limit
+     - slow_cold
+     - fast_hot_1v71
+     - ss_low_rc_cold
+     - ss_low_rc_hot
+     - ff_high_rc_cold
+     - ff_high_rc_hot
+     - tt
+     - slow_hot
+     - fast_cold
+     - fast_hot
+   * - IBIAS, 1 us ramp (uA)
+     - 10 to 40
+     - 14.87
+     - 26.47
+     - 20.25
+     - 27.06
+     - 14.52
+     - 19.57
+     - 20.08
+     - 20.02
+     - 20.02
+     - 26.68
+   * - IBIAS, 1 ms ramp (uA)
+     - 10 to 40 (budget 14 to 28)
+     - 14.87
+     - 26.47
+     - 20.25
+     - 27.06
+     - 14.52
+     - 19.57
+     - 20.07
+     - 20.02
+     - 20.02
+     - 26.68
+   * - vref ripple (dB)
+     - ≤ -35
+     - -71.7
+     - -70.8
+     - -70.5
+     - -70.0
+     - -72.7
+     - -73.0
+     - -71.8
+     - -72.2
+     - -71.2
+     - -71.2
+   * - vbn ripple (dB)
+     - ≤ -35
+     - -44.9
+     - -42.4
+     - -42.9
+     - -42.8
+     - -44.4
+     - -44.4
+     - -43.6
+     - -44.8
+     - -42.5
+     - -42.4
+   * - vref (V)
+     - 
+     - 1.288
+     - 1.027
+     - 1.311
+     - 1.100
+     - 1.216
+     - 0.994
+     - 1.143
+     - 1.068
+     - 1.239
+     - 1.027
+   * - Bias block current (uA)
+     - 
+     - 52.5
+     - 93.0
+     - 71.7
+     - 95.0
+     - 51.5
+     - 68.7
+     - 70.4
+     - 70.1
+     - 70.5
+     - 93.4
+
+Front-end headroom
+~~~~~~~~~~~~~~~~~~
+
+The margins are V_DS over V_DSAT (V_SD over V_SDSAT for the pfet). The injection drain margin is that of
+the device that carries the current at vctl - vref = +0.3 V and -0.3 V, the OTA margins are at the 25 uA
+null, and the post-amplifier tail margin is the least of the three conditions below it.
+
+.. list-table::
+   :header-rows: 1
+   :stub-columns: 1
+
+   * - Figure
+     - Limit
+     - slow_cold
+     - fast_hot_1v71
+     - ss_low_rc_cold
+     - ss_low_rc_hot
+     - ff_high_rc_cold
+     - ff_high_rc_hot
+     - tt
+     - slow_hot
+     - fast_cold
+     - fast_hot
+   * - Post-amplifier tail margin (V)
+     - ≥ 0.05
+     - 0.065
+     - 0.073
+     - 0.069
+     - 0.013
+     - 0.107
+     - 0.076
+     - 0.077
+     - 0.017
+     - 0.134
+     - 0.099
+   * - dark (V)
+     - 
+     - 0.111
+     - 0.108
+     - 0.104
+     - 0.048
+     - 0.152
+     - 0.122
+     - 0.119
+     - 0.064
+     - 0.169
+     - 0.135
+   * - 25 uA average (V)
+     - 
+     - 0.086
+     - 0.090
+     - 0.085
+     - 0.029
+     - 0.128
+     - 0.098
+     - 0.097
+     - 0.038
+     - 0.151
+     - 0.116
+   * - 50 uA '1' bit (V)
+     - 
+     - 0.065
+     - 0.073
+     - 0.069
+     - 0.013
+     - 0.107
+     - 0.076
+     - 0.077
+     - 0.017
+     - 0.134
+     - 0.099
+   * - Tail current dark (mA)
+     - 
+     - 0.689
+     - 1.204
+     - 0.939
+     - 1.231
+     - 0.651
+     - 0.890
+     - 0.919
+     - 0.917
+     - 0.899
+     - 1.217
+   * - Tail V_DS on the '1' bit (V)
+     - 
+     - 0.148
+     - 0.225
+     - 0.163
+     - 0.171
+     - 0.186
+     - 0.211
+     - 0.194
+     - 0.158
+     - 0.223
+     - 0.251
+   * - Tail V_DSAT on the '1' bit (V)
+     - 
+     - 0.083
+     - 0.152
+     - 0.094
+     - 0.158
+     - 0.079
+     - 0.135
+     - 0.117
+     - 0.141
+     - 0.089
+     - 0.152
+   * - Tail current on the '1' bit (mA)
+     - 
+     - 0.670
+     - 1.185
+     - 0.920
+     - 1.188
+     - 0.638
+     - 0.872
+     - 0.901
+     - 0.878
+     - 0.887
+     - 1.201
+   * - Injection range (uA)
+     - ≥ 35
+     - 41.2
+     - 56.5
+     - 55.5
+     - 58.4
+     - 39.3
+     - 42.4
+     - 48.9
+     - 43.9
+     - 53.2
+     - 56.6
+   * - Injection tail (uA)
+     - 
+     - 43.7
+     - 72.6
+     - 59.6
+     - 76.5
+     - 41.2
+     - 53.5
+     - 56.8
+     - 56.5
+     - 56.4
+     - 72.7
+   * - vref (V)
+     - 
+     - 1.288
+     - 1.026
+     - 1.310
+     - 1.100
+     - 1.216
+     - 0.994
+     - 1.143
+     - 1.068
+     - 1.239
+     - 1.027
+   * - Injection drain margin (V)
+     - ≥ 0
+     - 0.114
+     - 0.133
+     - 0.113
+     - 0.161
+     - 0.063
+     - 0.139
+     - 0.137
+     - 0.167
+     - 0.072
+     - 0.150
+   * - OTA input pair margin (V)
+     - ≥ 0
+     - 0.400
+     - 0.422
+     - 0.403
+     - 0.470
+     - 0.348
+     - 0.422
+     - 0.439
+     - 0.471
+     - 0.410
+     - 0.483
+   * - OTA tail margin (V)
+     - ≥ 0
+     - 0.669
+     - 0.629
+     - 0.644
+     - 0.602
+     - 0.701
+     - 0.664
+     - 0.732
+     - 0.636
+     - 0.830
+     - 0.780
+   * - OTA output pfet margin (V)
+     - ≥ 0
+     - 0.172
+     - 0.420
+     - 0.180
+     - 0.352
+     - 0.236
+     - 0.423
+     - 0.401
+     - 0.357
+     - 0.425
+     - 0.600
+   * - OTA output nfet margin (V)
+     - ≥ 0
+     - 1.284
+     - 0.916
+     - 1.252
+     - 0.975
+     - 1.225
+     - 0.945
+     - 1.086
+     - 1.005
+     - 1.192
+     - 0.915
+   * - Bias core, least margin (V)
+     - 
+     - 0.076
+     - 0.100
+     - 0.073
+     - 0.096
+     - 0.079
+     - 0.105
+     - 0.088
+     - 0.101
+     - 0.077
+     - 0.100
+
+Post-amplifier tail headroom
+----------------------------
+
+The row is missed. On a '1' bit at ss_low_rc_hot, the post-amplifier tail (XM3) has 0.171 V of V_DS against
+0.158 V of V_DSAT, so 13 mV are left where the architecture asks for 50 mV. The same corner leaves 48 mV
+dark and 29 mV at the 25 uA average. The locked slow_hot corner misses in the same way, with 17 mV on the
+'1' bit, so the crossing is the worst case but not the only one.
+
+The tail node sits at the TIA output less the V_GS of the LVT pair, and on the '1' bit that stays between
+0.148 and 0.251 V at every corner. What moves is V_DSAT. The tail is 50 copies of the bias unit (W = 5 um,
+L = 0.5 um) at the unit's V_GS, so its V_DSAT is the unit's, which grows with the unit's current and with
+the fall of mobility in a hot channel. The beta multiplier's current rises with absolute temperature and
+falls with resistance, so at ss_low_rc_hot IBIAS is 27.1 uA instead of 20.1 uA at tt, and the tail carries
+1.23 mA dark instead of 0.92 mA. V_DSAT is then 0.158 V, against 0.117 V at tt and 0.083 V at slow_cold.
+The architecture's headroom table expects the tightest case at slow_cold, where V_DSAT is in fact the
+smallest. The tail is tightest with slow transistors in a hot die.
+
+The tail stays above V_DSAT on every bit, and its current falls 3.5 % from dark to the '1' bit (2.0 % at
+tt), so the post-amplifier keeps working with less margin than its budget. The locked eye row (prbs_eye) is
+met at slow_hot in the sign-off run that the README reports. No cell was changed for this run, so the row stays missed until the post-amplifier or the
+bias unit is resized.
+
+Closest passes
+--------------
+
+These rows are met with little to spare:
+
+- IBIAS is 14.52 uA at ff_high_rc_cold against the budget's 14 uA, and 27.06 uA at ss_low_rc_hot against
+  28 uA.
+- The TIA pair's bandwidth is 700 MHz at ff_high_rc_hot against 650 MHz, where RF and RD are high and the
+  devices are hot.
+- The TIA pair's transimpedance is 1794 Ohm at ss_low_rc_cold against 1700 Ohm.
+- The injection device that carries the current keeps 63 mV above V_DSAT at ff_high_rc_cold, and the pair
+  steers 39.3 uA there with the bias block's 14.5 uA against a budget of 35 uA.
+
+Two figures that no row judges fall outside the architecture's targets. The bias block draws 95.0 uA at
+ss_low_rc_hot and 93.0 uA at fast_hot_1v71 against its 80 uA share of the current budget. vref falls to
+0.994 V at ff_high_rc_hot, below the 1.027 V of the locked fast_hot corner and the architecture's target of
+about 1.10 V. The injection tail still keeps 89 mV above V_DSAT at every corner, least at fast_hot_1v71
+with vctl - vref = -0.3 V.
+
+What the block benches hold fixed
+---------------------------------
+
+The block benches are quicker than the front end, and each holds some of its inputs where tt puts them:
+
+- tia_pair, postamp and offset_loop take vbn from an ideal 20 uA, while the bias block gives 14.5 uA
+  (ff_high_rc_cold) to 27.1 uA (ss_low_rc_hot).
+- tia_pair holds vref at 1.15 V, while the bias block gives 0.994 V to 1.311 V. Its injection device is
+  left 0.046 V of V_DS at ff_high_rc_hot, where the front end with its own vref keeps 0.139 V above
+  V_DSAT. At slow corners the fixed vref errs the other way.
+- postamp holds its input at 0.88 V, while the TIA outputs in the front end range from 0.72 to 0.91 V.
+- offset_loop closes through a gain of -0.75, lower than the front end's, so its loop gain and unity-gain
+  frequency are lower than in the front end.
+
+The headroom bench was added for these reasons, and its rows judge the chained operating point.
+
+What was not run
+----------------
+
+Only the four block benches and the headroom bench were run at the crossings. The front-end benches of the
+locked rows (ac, loop, psrr, offset, noise, power, prbs and startup) and the mismatch samples were not run
+there, and no figure here comes from an extracted layout.

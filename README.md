@@ -30,7 +30,7 @@ IBIAS sink for the next stage.
 | Pin | Direction | Function |
 |---|---|---|
 | IN | input | photodiode anode; photocurrent flows into IN |
-| PDREF | input | return of the dummy's 0.3 pF; tie on the board to the photodiode's cathode bias, beside it, so that both TIA inputs see the same reference when the chip's ground moves |
+| PDREF | input | return of the dummy's 0.3 pF; tie it on the board to the photodiode's cathode, beside the photodiode, with no series part, and never to VDD or VSS, so that both TIA inputs see the same reference when the chip's ground moves |
 | OUTP, OUTN | output | differential output, OUTP - OUTN rises with light; drives one post-amplifier-sized stage |
 | IBIAS | output | 20 uA current sink for the next stage |
 | VDD | supply | 1.71 to 1.89 V |
@@ -124,6 +124,9 @@ start of the transient. Three periods are simulated and the last two are measure
    about 20 us, as the offset loop settles.
 4. Drive a light step or a PRBS pattern and look at OUTP - OUTN: it rises with light by about 6.6 kOhm times
    the photocurrent swing at tt (ac bench).
+5. Put a small tone (10 MHz to 100 MHz) on the photodiode's bias and check that OUTP - OUTN barely follows
+   it. It follows strongly when PDREF is open or tied elsewhere. The residue measures the difference between
+   the photodiode's capacitance and the dummy's MIM, which is up to 13 % at the kit's capacitor corners.
 
 ## Documents
 
