@@ -5,7 +5,7 @@ CONFIG := signoff/gustia.toml
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 CORNER ?= tt
 
-.PHONY: all check test signoff readme eye blocks bench mismatch opcheck clean
+.PHONY: all check test signoff readme eye blocks bench mismatch opcheck crossings clean
 
 all: build/prbs/prbs7.spice
 
@@ -44,6 +44,10 @@ blocks:
 # operating point against a supply-ramp transient at every locked corner
 opcheck: all
 	signoff sim $(CONFIG) opcheck --corner tt,slow_cold,slow_hot,fast_cold,fast_hot
+
+# block benches and front-end headroom at the crossing corners, outside CI (doc/crossings.rst)
+crossings: all
+	signoff run benches/crossings.toml -j 2
 
 # 300 fixed seeds of offset and supply rejection at tt, recorded in doc/mismatch.md
 MISMATCH_SAMPLES := 300

@@ -2,8 +2,8 @@
 .subckt postamp inp inn outp outn vbn VDD VSS
 
 * input pair, LVT for tail headroom
-XM1 outn inp tail VSS sky130_fd_pr__nfet_01v8_lvt W=48 L=0.15 nf=8 ad=6.96 as=8.7 pd=50.32 ps=62.9 $ gm = 7.5 mS at 0.44 mA, low V_GS leaves the tail 0.24 V at tt
-XM2 outp inn tail VSS sky130_fd_pr__nfet_01v8_lvt W=48 L=0.15 nf=8 ad=6.96 as=8.7 pd=50.32 ps=62.9 $ matches XM1
+XM1 outn inp tail VSS sky130_fd_pr__nfet_01v8_lvt W=96 L=0.15 nf=16 ad=13.92 as=15.66 pd=100.64 ps=113.22 $ wide for a low V_GS, so that the tail keeps 50 mV over V_DSAT on a '1' bit at ss and 85 C
+XM2 outp inn tail VSS sky130_fd_pr__nfet_01v8_lvt W=96 L=0.15 nf=16 ad=13.92 as=15.66 pd=100.64 ps=113.22 $ matches XM1
 
 * loads
 XR1 VDD outn VSS sky130_fd_pr__res_high_po W=5.73 L=7.5 $ RL = 500 Ohm, wide for low head resistance and mismatch

@@ -99,6 +99,15 @@ Tail in triode
    of V_DSAT. W = 48 um lowers V_GS by 40 mV; with the TIA's 0.88 V output the tail has 0.24 V at tt and
    0.16 V at slow_cold.
 
+Tail squeezed at ss and 85 C
+   The crossing run (``make crossings``, headroom bench) found the tail only 13 mV over V_DSAT on a '1' bit
+   at ss with low resistors at 85 C, and 17 mV at slow_hot, against the 50 mV budget. The squeeze is not at
+   slow_cold as first assumed: the tail's V_DSAT is the bias unit's, and the unit's current rises with
+   temperature and with low resistors (IBIAS 27 uA against 20 uA at tt) while hot mobility falls, so V_DSAT
+   reaches 0.158 V. The pair is now W = 96 um (nf = 16), whose lower V_GS gives the tail its margin back.
+   The post-amplifier's gain rose from 3.1 to 3.5 at tt and the front end's bandwidth at slow_hot fell
+   from 799 to 694 MHz (ac bench, schematic tia_pair without wire loads).
+
 Benches and measurements
 ------------------------
 
