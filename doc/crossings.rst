@@ -97,13 +97,17 @@ needs schematic netlists.
 Results
 -------
 
-Every figure below is from ``signoff run benches/crossings.toml -j 2`` on schematic transistors with
-junction areas and estimated wire loads. The run ends in SIGNOFF FAIL: 23 of 24 rows are met, and the
-post-amplifier tail headroom is missed at ss_low_rc_hot and at the locked slow_hot corner. A figure with no
-limit is printed by the same bench and judged by no row.
+Every figure below is from one run of ``signoff run benches/crossings.toml -j 2``, which ends in SIGNOFF
+PASS with all 24 rows met. The cells are simulated from their schematics with junction areas. The
+post-amplifier's input pair is W = 96 um (nf = 16), and tia_pair has no estimated wire loads, because its
+core is drawn and extracted in the main configuration. The other cells keep their estimated wire loads. A
+figure with no limit is printed by the same bench and judged by no row.
 
 TIA pair
 ~~~~~~~~
+
+The bench loads the pair with a post-amplifier, so the wider input pair of the post-amplifier and the
+removed wire loads both move these figures.
 
 .. list-table::
    :header-rows: 1
@@ -123,28 +127,28 @@ TIA pair
      - fast_hot
    * - Main loop phase margin (deg)
      - ≥ 50
-     - 84.4
-     - 94.8
-     - 86.5
-     - 87.8
-     - 88.8
-     - 92.8
+     - 79.8
+     - 92.2
+     - 82.3
+     - 84.0
+     - 85.2
+     - 89.9
+     - 84.1
+     - 81.7
      - 87.9
-     - 85.8
-     - 91.1
-     - 94.4
+     - 91.8
    * - Dummy loop phase margin (deg)
      - ≥ 50
-     - 84.8
-     - 94.5
-     - 86.1
-     - 87.3
-     - 89.1
-     - 93.1
-     - 87.9
-     - 86.3
-     - 90.8
-     - 94.1
+     - 80.3
+     - 91.7
+     - 81.7
+     - 83.3
+     - 85.7
+     - 90.3
+     - 84.1
+     - 82.3
+     - 87.5
+     - 91.3
    * - Transimpedance at 10 MHz (Ohm)
      - ≥ 1700
      - 2422
@@ -159,16 +163,16 @@ TIA pair
      - 1833
    * - Bandwidth (MHz)
      - ≥ 650
-     - 1043
-     - 868
-     - 1292
-     - 1130
-     - 925
-     - 700
-     - 1026
-     - 903
-     - 1154
-     - 902
+     - 1040
+     - 921
+     - 1325
+     - 1167
+     - 973
+     - 739
+     - 1065
+     - 911
+     - 1230
+     - 958
    * - Drop across RD (V)
      - ≥ 0.7
      - 0.786
@@ -197,6 +201,8 @@ TIA pair
 Post-amplifier
 ~~~~~~~~~~~~~~
 
+The bench loads the post-amplifier with a copy of itself, so the bandwidth falls with the wider input pair.
+
 .. list-table::
    :header-rows: 1
    :stub-columns: 1
@@ -215,40 +221,40 @@ Post-amplifier
      - fast_hot
    * - Differential gain
      - ≥ 1.5
-     - 3.80
-     - 2.37
-     - 3.01
-     - 2.50
-     - 3.45
-     - 2.94
-     - 3.06
-     - 3.19
-     - 2.83
-     - 2.39
+     - 4.40
+     - 2.65
+     - 3.50
+     - 2.86
+     - 3.87
+     - 3.26
+     - 3.47
+     - 3.63
+     - 3.20
+     - 2.66
    * - Bandwidth (GHz)
      - ≥ 1.0
-     - 2.52
-     - 3.88
-     - 3.48
-     - 3.40
-     - 3.09
-     - 2.91
-     - 3.06
-     - 2.45
-     - 4.08
-     - 3.89
+     - 1.31
+     - 2.04
+     - 1.79
+     - 1.76
+     - 1.65
+     - 1.54
+     - 1.59
+     - 1.27
+     - 2.15
+     - 2.05
    * - Tail node at a 0.88 V input (V)
-     - 
-     - 0.156
-     - 0.322
-     - 0.159
-     - 0.204
-     - 0.274
-     - 0.317
+     -
+     - 0.184
+     - 0.359
+     - 0.186
+     - 0.242
+     - 0.301
+     - 0.353
+     - 0.271
      - 0.239
-     - 0.201
-     - 0.292
-     - 0.335
+     - 0.319
+     - 0.372
 
 Offset loop
 ~~~~~~~~~~~
@@ -321,7 +327,7 @@ and temperature. The unity-gain frequency also follows Cint, which moves with th
      - 37.2
      - 22.8
    * - OTA gm (uS)
-     - 
+     -
      - 3.17
      - 2.15
      - 3.17
@@ -404,7 +410,7 @@ budget of 14 to 28 uA after the slow ramp.
      - -42.5
      - -42.4
    * - vref (V)
-     - 
+     -
      - 1.288
      - 1.027
      - 1.311
@@ -416,7 +422,7 @@ budget of 14 to 28 uA after the slow ramp.
      - 1.239
      - 1.027
    * - Bias block current (uA)
-     - 
+     -
      - 52.5
      - 93.0
      - 71.7
@@ -453,78 +459,78 @@ null, and the post-amplifier tail margin is the least of the three conditions be
      - fast_hot
    * - Post-amplifier tail margin (V)
      - ≥ 0.05
-     - 0.065
-     - 0.073
-     - 0.069
-     - 0.013
-     - 0.107
-     - 0.076
-     - 0.077
-     - 0.017
-     - 0.134
-     - 0.099
-   * - dark (V)
-     - 
+     - 0.092
      - 0.111
-     - 0.108
-     - 0.104
-     - 0.048
-     - 0.152
-     - 0.122
-     - 0.119
-     - 0.064
-     - 0.169
-     - 0.135
-   * - 25 uA average (V)
-     - 
-     - 0.086
-     - 0.090
-     - 0.085
-     - 0.029
-     - 0.128
-     - 0.098
      - 0.097
-     - 0.038
-     - 0.151
-     - 0.116
-   * - 50 uA '1' bit (V)
-     - 
-     - 0.065
-     - 0.073
-     - 0.069
-     - 0.013
-     - 0.107
-     - 0.076
-     - 0.077
-     - 0.017
-     - 0.134
-     - 0.099
-   * - Tail current dark (mA)
-     - 
-     - 0.689
-     - 1.204
-     - 0.939
-     - 1.231
-     - 0.651
-     - 0.890
-     - 0.919
-     - 0.917
-     - 0.899
-     - 1.217
-   * - Tail V_DS on the '1' bit (V)
-     - 
-     - 0.148
-     - 0.225
-     - 0.163
-     - 0.171
-     - 0.186
-     - 0.211
-     - 0.194
+     - 0.052
+     - 0.132
+     - 0.112
+     - 0.110
+     - 0.054
+     - 0.161
+     - 0.138
+   * - dark (V)
+     -
+     - 0.137
+     - 0.146
+     - 0.132
+     - 0.088
+     - 0.177
      - 0.158
-     - 0.223
-     - 0.251
+     - 0.152
+     - 0.101
+     - 0.196
+     - 0.173
+   * - 25 uA average (V)
+     -
+     - 0.112
+     - 0.128
+     - 0.113
+     - 0.069
+     - 0.152
+     - 0.134
+     - 0.129
+     - 0.076
+     - 0.177
+     - 0.155
+   * - 50 uA '1' bit (V)
+     -
+     - 0.092
+     - 0.111
+     - 0.097
+     - 0.052
+     - 0.132
+     - 0.112
+     - 0.110
+     - 0.054
+     - 0.161
+     - 0.138
+   * - Tail current dark (mA)
+     -
+     - 0.696
+     - 1.221
+     - 0.950
+     - 1.260
+     - 0.656
+     - 0.901
+     - 0.929
+     - 0.934
+     - 0.906
+     - 1.231
+   * - Tail V_DS on the '1' bit (V)
+     -
+     - 0.175
+     - 0.263
+     - 0.191
+     - 0.211
+     - 0.211
+     - 0.247
+     - 0.226
+     - 0.195
+     - 0.250
+     - 0.290
    * - Tail V_DSAT on the '1' bit (V)
-     - 
+     -
      - 0.083
      - 0.152
      - 0.094
@@ -536,21 +542,21 @@ null, and the post-amplifier tail margin is the least of the three conditions be
      - 0.089
      - 0.152
    * - Tail current on the '1' bit (mA)
-     - 
-     - 0.670
-     - 1.185
-     - 0.920
-     - 1.188
-     - 0.638
-     - 0.872
-     - 0.901
-     - 0.878
+     -
+     - 0.682
+     - 1.206
+     - 0.936
+     - 1.235
+     - 0.645
      - 0.887
-     - 1.201
+     - 0.915
+     - 0.911
+     - 0.896
+     - 1.218
    * - Injection range (uA)
      - ≥ 35
      - 41.2
-     - 56.5
+     - 56.6
      - 55.5
      - 58.4
      - 39.3
@@ -560,7 +566,7 @@ null, and the post-amplifier tail margin is the least of the three conditions be
      - 53.2
      - 56.6
    * - Injection tail (uA)
-     - 
+     -
      - 43.7
      - 72.6
      - 59.6
@@ -572,7 +578,7 @@ null, and the post-amplifier tail margin is the least of the three conditions be
      - 56.4
      - 72.7
    * - vref (V)
-     - 
+     -
      - 1.288
      - 1.026
      - 1.310
@@ -588,7 +594,7 @@ null, and the post-amplifier tail margin is the least of the three conditions be
      - 0.114
      - 0.133
      - 0.113
-     - 0.161
+     - 0.162
      - 0.063
      - 0.139
      - 0.137
@@ -597,28 +603,28 @@ null, and the post-amplifier tail margin is the least of the three conditions be
      - 0.150
    * - OTA input pair margin (V)
      - ≥ 0
-     - 0.400
-     - 0.422
-     - 0.403
-     - 0.470
-     - 0.348
-     - 0.422
-     - 0.439
-     - 0.471
-     - 0.410
-     - 0.483
+     - 0.402
+     - 0.426
+     - 0.405
+     - 0.477
+     - 0.349
+     - 0.425
+     - 0.442
+     - 0.477
+     - 0.411
+     - 0.486
    * - OTA tail margin (V)
      - ≥ 0
-     - 0.669
-     - 0.629
-     - 0.644
-     - 0.602
-     - 0.701
-     - 0.664
-     - 0.732
-     - 0.636
-     - 0.830
-     - 0.780
+     - 0.667
+     - 0.626
+     - 0.642
+     - 0.595
+     - 0.700
+     - 0.661
+     - 0.729
+     - 0.630
+     - 0.829
+     - 0.777
    * - OTA output pfet margin (V)
      - ≥ 0
      - 0.172
@@ -644,7 +650,7 @@ null, and the post-amplifier tail margin is the least of the three conditions be
      - 1.192
      - 0.915
    * - Bias core, least margin (V)
-     - 
+     -
      - 0.076
      - 0.100
      - 0.073
@@ -659,35 +665,35 @@ null, and the post-amplifier tail margin is the least of the three conditions be
 Post-amplifier tail headroom
 ----------------------------
 
-The row is missed. On a '1' bit at ss_low_rc_hot, the post-amplifier tail (XM3) has 0.171 V of V_DS against
-0.158 V of V_DSAT, so 13 mV are left where the architecture asks for 50 mV. The same corner leaves 48 mV
-dark and 29 mV at the 25 uA average. The locked slow_hot corner misses in the same way, with 17 mV on the
-'1' bit, so the crossing is the worst case but not the only one.
+The first crossing run, with the post-amplifier's LVT pair at W = 48 um (nf = 8), missed this row. On a '1'
+bit the tail (XM3) kept 13 mV over V_DSAT at ss_low_rc_hot and 17 mV at the locked slow_hot corner,
+against the 50 mV that the architecture asks for. The tail's V_DSAT is that of the bias unit, which grows
+with the unit's current and with the fall of mobility in a hot channel. The beta multiplier's current rises
+with temperature and falls with resistance, so at ss_low_rc_hot IBIAS is 27.1 uA against 20.1 uA at tt,
+and V_DSAT reaches 0.158 V against 0.117 V at tt. The tightest case is therefore slow transistors in a hot
+die, not slow_cold as the architecture's headroom table expected.
 
-The tail node sits at the TIA output less the V_GS of the LVT pair, and on the '1' bit that stays between
-0.148 and 0.251 V at every corner. What moves is V_DSAT. The tail is 50 copies of the bias unit (W = 5 um,
-L = 0.5 um) at the unit's V_GS, so its V_DSAT is the unit's, which grows with the unit's current and with
-the fall of mobility in a hot channel. The beta multiplier's current rises with absolute temperature and
-falls with resistance, so at ss_low_rc_hot IBIAS is 27.1 uA instead of 20.1 uA at tt, and the tail carries
-1.23 mA dark instead of 0.92 mA. V_DSAT is then 0.158 V, against 0.117 V at tt and 0.083 V at slow_cold.
-The architecture's headroom table expects the tightest case at slow_cold, where V_DSAT is in fact the
-smallest. The tail is tightest with slow transistors in a hot die.
+The pair is now W = 96 um, L = 0.15 um (nf = 16). Its lower V_GS raises the tail node, which sits at the
+TIA output less that V_GS. On the '1' bit at ss_low_rc_hot the tail now has 0.211 V of V_DS (0.171 V
+before) against an unchanged 0.158 V of V_DSAT, so 52 mV are left. slow_hot leaves 54 mV. The row is met,
+but with 2 mV to spare, and it is the closest pass of the run. The tail current falls 2.0 % from dark to
+the '1' bit at ss_low_rc_hot (1.5 % at tt).
 
-The tail stays above V_DSAT on every bit, and its current falls 3.5 % from dark to the '1' bit (2.0 % at
-tt), so the post-amplifier keeps working with less margin than its budget. The locked eye row (prbs_eye) is
-met at slow_hot in the sign-off run that the README reports. No cell was changed for this run, so the row stays missed until the post-amplifier or the
-bias unit is resized.
+The wider pair doubles the post-amplifier's input capacitance. In the postamp bench the bandwidth fell from
+3.06 to 1.59 GHz at tt and from 2.45 to 1.27 GHz at slow_hot, against the 1.0 GHz budget, while the gain
+rose from 3.06 to 3.47 at tt. The front-end rows of the locked configuration were not run here.
 
 Closest passes
 --------------
 
 These rows are met with little to spare:
 
+- The post-amplifier tail keeps 52 mV over V_DSAT at ss_low_rc_hot and 54 mV at slow_hot, against 50 mV.
 - IBIAS is 14.52 uA at ff_high_rc_cold against the budget's 14 uA, and 27.06 uA at ss_low_rc_hot against
   28 uA.
-- The TIA pair's bandwidth is 700 MHz at ff_high_rc_hot against 650 MHz, where RF and RD are high and the
-  devices are hot.
 - The TIA pair's transimpedance is 1794 Ohm at ss_low_rc_cold against 1700 Ohm.
+- The TIA pair's bandwidth is 739 MHz at ff_high_rc_hot against 650 MHz, where RF and RD are high and the
+  devices are hot.
 - The injection device that carries the current keeps 63 mV above V_DSAT at ff_high_rc_cold, and the pair
   steers 39.3 uA there with the bias block's 14.5 uA against a budget of 35 uA.
 
@@ -718,4 +724,5 @@ What was not run
 
 Only the four block benches and the headroom bench were run at the crossings. The front-end benches of the
 locked rows (ac, loop, psrr, offset, noise, power, prbs and startup) and the mismatch samples were not run
-there, and no figure here comes from an extracted layout.
+there. No figure here comes from an extracted layout, although tia_pair's core is extracted in the main
+configuration.
