@@ -12,8 +12,8 @@ XRDN VDD outn VSS sky130_fd_pr__res_high_po W=5.73 L=12.8 $ matches XRDP
 XRFN outn fbn VSS sky130_fd_pr__res_high_po W=1.41 L=9.9 $ matches XRFP
 * The dummy's capacitor returns to cref, which the board ties to the
 * photodiode's bias, so that a move of the chip's ground against the board
-* reaches both inputs alike. Top plate on inn: the bottom plate's
-* capacitance to the substrate then loads cref, a board node, not inn.
+* reaches both inputs alike. Top plate on inn, so that the bottom plate's
+* 4 fF to the substrate (extracted) loads cref, a board node, not inn.
 XCPD inn cref sky130_fd_pr__cap_mim_m3_1 W=12.1 L=12.1 $ 0.3 pF, the photodiode's capacitance
 
 * injection pair
@@ -24,11 +24,4 @@ XMIN inn vref srcn VSS sky130_fd_pr__nfet_01v8 W=40 L=0.5 nf=8 ad=5.8 as=7.25 pd
 XRSP srcp tail VSS sky130_fd_pr__res_high_po W=1.41 L=12 $ 3.05 kOhm, differential gm = 0.19 mS
 XRSN srcn tail VSS sky130_fd_pr__res_high_po W=1.41 L=12 $ matches XRSP
 XMT tail vbn VSS VSS sky130_fd_pr__nfet_01v8 W=15 L=0.5 nf=3 ad=2.9 as=2.9 pd=21.16 ps=21.16 $ 3 bias units, 57 uA at tt
-
-* estimated wire loads, alike on both sides
-Cw_outp outp VSS 10f $ strap to the post-amplifier
-Cw_outn outn VSS 10f $ strap to the post-amplifier
-Cw_inp inp VSS 5f $ gate, RF end and injection drain
-Cw_inn inn VSS 5f $ gate, RF end and injection drain
-Cw_tail tail VSS 2f $ common source node
 .ends tia_pair
