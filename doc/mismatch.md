@@ -3,27 +3,28 @@
 # Mismatch run of 300 seeds
 
 `make mismatch` runs `signoff sim signoff/gustia.toml BENCH --corner tt --samples 300`
-for the offset and psrr benches on schematic transistors. Each sample is one fixed seed, named by its number.
+for the offset and psrr benches, with tia_pair as extracted from its layout and the other blocks as schematics.
+Each sample is one fixed seed, named by its number.
 The locked rows judge the first 30 seeds, and this run shows the tail. Each run prints its figures dark and
 at the 50 uA pattern's average (25.2 uA).
 
 | Figure | Condition | Samples | Mean | Sigma | Worst | Sample of the worst |
 |---|---|---|---|---|---|---|
-| offset_signed_mv | dark | 300 | 0.114 | 1.377 | 3.94 | 218 |
-| offset_signed_mv | 25uA | 300 | 0.1915 | 1.377 | 4.017 | 218 |
-| vctl_ref_mv | dark | 300 | -0.1793 | 9.036 | 30.18 | 210 |
-| vctl_ref_mv | 25uA | 300 | 136.7 | 9.596 | 169.2 | 210 |
-| supply_gain_db | dark | 300 | -49.55 | 1.618 | -44.74 | 160 |
-| supply_gain_db | 25uA | 300 | -47.13 | 1.614 | -43.02 | 160 |
-| ground_gain_db | dark | 300 | -42.68 | 8.785 | -27.8 | 121 |
-| ground_gain_db | 25uA | 300 | -43.07 | 8.995 | -28.18 | 121 |
+| offset_signed_mv | dark | 300 | 0.1809 | 1.304 | 4.056 | 267 |
+| offset_signed_mv | 25uA | 300 | 0.2584 | 1.304 | 4.135 | 267 |
+| vctl_ref_mv | dark | 300 | -0.5926 | 7.624 | 29.08 | 35 |
+| vctl_ref_mv | 25uA | 300 | 136.3 | 8.155 | 165.9 | 35 |
+| supply_gain_db | dark | 300 | -48.7 | 1.456 | -44.78 | 35 |
+| supply_gain_db | 25uA | 300 | -46.19 | 1.38 | -42.87 | 35 |
+| ground_gain_db | dark | 300 | -42.13 | 8.518 | -28.22 | 200 |
+| ground_gain_db | 25uA | 300 | -42.37 | 8.758 | -28.24 | 204 |
 
 The rows as signoff sim judged them (exit status: offset 0, psrr 0):
 
 ```
-row output_offset, met on the schematic: 4.016857 mV (at most 5) at tt sample 218; 600 values from 0.0059823 to 4.0169
-row supply_gain, met on the schematic: -47.04267 dB (at most -20) at tt; 2 values from -49.881 to -47.043
-row supply_gain_mismatch, met on the schematic: -43.02396 dB (at most -20) at tt sample 160; 600 values from -52.568 to -43.024
-row supply_gain_stretch, met on the schematic: -47.04267 dB (at most -30) at tt; 2 values from -49.881 to -47.043
-row ground_gain, met on the schematic: -60.89033 dB (at most -20) at tt; 2 values from -64.234 to -60.89
+row output_offset, met on the schematic: 4.134756 mV (at most 5) at tt sample 267; 600 values from 0.00078484 to 4.1348
+row supply_gain, met on the schematic: -45.99569 dB (at most -20) at tt; 2 values from -48.724 to -45.996
+row supply_gain_mismatch, met on the schematic: -42.86952 dB (at most -20) at tt sample 35; 600 values from -51.629 to -42.87
+row supply_gain_stretch, met on the schematic: -45.99569 dB (at most -30) at tt; 2 values from -48.724 to -45.996
+row ground_gain, met on the schematic: -52.6674 dB (at most -20) at tt; 2 values from -59.987 to -52.667
 ```
