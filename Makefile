@@ -43,6 +43,8 @@ signoff: all
 # copy the last run's results table into the README
 readme:
 	$(PYTHON) scripts/readme_table.py --run "signoff run $(CONFIG)"
+	$(PYTHON) scripts/readme_table.py --run "signoff run signoff/tia_pair.toml" --config signoff/tia_pair.toml \
+	  --table build/signoff/tia_pair/spec/table.md --marker "results tia_pair"
 
 # PRBS7 eye of the whole front end at one corner
 eye: all

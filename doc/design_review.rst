@@ -126,8 +126,7 @@ with the project's benches, which name the run in the last column.
      - The worst untrimmed offset was 3.41 mV of 30 seeds against 5 mV, and 30 seeds cannot show the tail.
      - minor
      - None needed. Of 300 seeds at tt the worst is 4.13 mV (seed 267, at 25 uA), with a mean of 0.26 mV and
-       a sigma of 1.30 mV, so no seed crosses 5 mV. The residue is the OTA's own offset, since the loop
-       nulls everything ahead of it.
+       a sigma of 1.30 mV, so no seed crosses 5 mV.
      - ``make mismatch``, recorded in doc/mismatch.md
    * - 12
      - Every operating point is reached only through dynamic gmin stepping, so a bias loop or the start-up

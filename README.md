@@ -14,7 +14,7 @@ as common mode.
              |                                    |  [ LVT pair, RL ]  +-- OUTN
    MIM 0.3 pF+--[ dummy TIA: M1, RD, RF ]--tian---+        |      |
       |      |                                          senp   senn
-     VSS     +--< injection pair <-- vctl <--[ offset loop: RC, OTA, Cint to vref ]
+    PDREF    +--< injection pair <-- vctl <--[ offset loop: RC, OTA, Cint to vref ]
                    ^ vref, vbn
    [ bias: beta multiplier + start-up ] --> vbn, vref, IBIAS (20 uA sink)
 ```
@@ -40,11 +40,20 @@ IBIAS sink for the next stage.
 
 | Cell | File | Contents |
 |---|---|---|
-| tia_pair | cells/tia_pair.spice | main and dummy TIAs (nfet_01v8 M1, res_high_po RD and RF), dummy 0.3 pF MIM, degenerated injection pair and its tail |
+| tia_pair | cells/tia_pair.spice, layout/tia_pair.py | main and dummy TIAs (nfet_01v8 M1, res_high_po RD and RF), dummy 0.3 pF MIM to PDREF, degenerated injection pair and its tail; drawn |
 | postamp | cells/postamp.spice | nfet_01v8_lvt differential pair, res_high_po loads, 1 mA tail |
 | offset_loop | cells/offset_loop.spice | res_high_po pre-filter, OTA with a mirrored output stage, 12.7 pF Cint from vctl to vref |
 | bias | cells/bias.spice | weak-inversion beta multiplier, start-up, RC-filtered vbn and vref, IBIAS sink |
 | frontend | cells/frontend.spice | top level; straps the TIA loops and the OTA output to vctl |
+
+The core, tia_pair, is drawn by `layout/tia_pair.py` with klayout.db into `build/gds/tia_pair.gds` (`make
+layout`), 44.3 um by 49.0 um. The main and dummy M1 fingers are interleaved in one common-centroid row with
+shorted end fingers, RD and RF of both sides share one resistor array with dummy stripes at its ends, the
+injection pair is interleaved, and inp and inn leave the core as mirror images. Every row of the front end is
+simulated with this core as extracted (capacitance only) and the other blocks as schematics with estimated
+wire loads.
+
+![tia_pair layout](doc/tia_pair_layout.png)
 
 Each leaf cell has its own bench in `benches/blocks` (`make blocks`). The front-end benches in `benches`
 drive IN through the photodiode model (0.3 pF to a clean bias and a current source with 150 ps edges), load
@@ -53,8 +62,10 @@ pfet_01v8.
 
 ## Results
 
-Every figure below is from schematic transistors with junction areas and estimated wire loads. No layout is
-drawn yet, so no figure is from an extracted layout, and the real-number model is not built yet.
+The Source column says, row by row, which netlists made the figure: tia_pair as extracted from its layout and
+the other blocks as schematics with junction areas and estimated wire loads. The real-number model is not
+built yet, so its rows are not measured. ground_gain is the project's own row; it is missed at the slow and
+fast corners and stays in `signoff/pending` (see doc/design_review.rst, finding 14).
 
 <!-- results: begin -->
 Written by `python3 scripts/readme_table.py` from the spec/table.md of `signoff run signoff/gustia.toml`.
@@ -80,10 +91,16 @@ Written by `python3 scripts/readme_table.py` from the spec/table.md of `signoff 
 | offset-loop settling after power-up with data, from the model, recorded | no limit |  | us |  |  |  | not measured (stretch) |
 <!-- results: end -->
 
+The drawn core also has its own sign-off, `signoff/tia_pair.toml` (DRC in KLayout's deck and Magic's full
+rules, LVS in Magic and netgen, extraction), with rows on its block bench alone:
+
+<!-- results tia_pair: begin -->
+<!-- results tia_pair: end -->
+
 ## Running it
 
-You need ngspice 45, the sky130A PDK under `$PDK_ROOT`, Python 3 with numpy and pytest, and `signoff`, the
-project's sign-off tool. `signoff` runs every bench at every corner and mismatch sample and holds each figure
+You need ngspice 45, Magic, netgen, KLayout, the sky130A PDK under `$PDK_ROOT`, Python 3 with numpy, pytest
+and the klayout module, and `signoff`, the project's sign-off tool. `signoff` runs every bench at every corner and mismatch sample and holds each figure
 to the specification's limits. Only a run that ends in SIGNOFF PASS is signed off; SIGNOFF OPEN means that
 everything that failed is listed in `signoff/pending`.
 
@@ -103,12 +120,22 @@ One bench at one corner, while designing:
 |---|---|
 | ac | tz_dbohm at 10 MHz, bw_mhz, low_cutoff_khz, dark and at 25 uA average |
 | loop | tia_pm_deg (main and dummy), offset_pm_deg, by double injection; only falling unity crossings count |
-| psrr | supply_gain_db from 1 kHz to 100 MHz, vref_ripple_db, vbn_ripple_db, dark and at 25 uA |
+| psrr | supply_gain_db (VDD alone) and ground_gain_db (the chip's ground and VDD against the board) from 1 kHz to 100 MHz, vref_ripple_db, vbn_ripple_db, dark and at 25 uA |
 | offset | offset_mv and vctl_ref_mv from the operating point, dark and at 25 uA |
 | noise | noise_na, output noise integrated from 1 kHz to 500 MHz over the transimpedance at 10 MHz |
 | power | power_mw, mean supply power of a transient at 25 uA |
 | prbs | eye_pct and mean_mv of PRBS7 at 10 and 50 uA peak to peak (`gustia/eye.py`) |
 | startup | iref_ua, the IBIAS current after 1 us and 1 ms supply ramps |
+
+Longer runs are make targets outside CI, each recorded in doc/:
+
+| Target | Runs | Record |
+|---|---|---|
+| `make mismatch` | offset and psrr at tt over 300 fixed seeds | doc/mismatch.md |
+| `make crossings` | the block benches and a headroom bench at the crossing corners (benches/crossings.toml) | doc/crossings.rst |
+| `make opcheck` | the operating point against a supply-ramp transient at the five corners | doc/design_notes.rst |
+| `make resistors` | res_high_po sizes of the drawn core against its schematic, which lvs does not compare (also in `make check`) | |
+| `doc/tia_pair_layout.png` | the picture of the drawn core | |
 
 The PRBS7 pattern (x^7 + x^6 + 1) is written by `python3 -m gustia.prbs` into `build/prbs` when you run
 `make`. It holds the pattern's average for 5 ns before the first edge, so the offset loop is settled at the
