@@ -5,7 +5,7 @@ CONFIG := signoff/gustia.toml
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 CORNER ?= tt
 
-.PHONY: all layout resistors check test signoff readme eye blocks bench mismatch opcheck crossings clean
+.PHONY: all layout check test signoff readme eye blocks bench mismatch opcheck crossings clean
 
 all: build/prbs/prbs7.spice layout
 
@@ -18,11 +18,6 @@ build/gds/tia_pair.gds: layout/tia_pair.py
 doc/tia_pair_layout.png: build/gds/tia_pair.gds doc/tia_pair_layout.py
 	$(PYTHON) doc/tia_pair_layout.py
 
-# resistor sizes of the drawn core against its schematic, which lvs does not compare
-resistors: build/gds/tia_pair.gds
-	signoff extract signoff/tia_pair.toml tia_pair
-	$(PYTHON) -m gustia.resistors cells/tia_pair.spice build/extracted/tia_pair.spice
-
 build/prbs/prbs7.spice: gustia/prbs.py
 	$(PYTHON) -m gustia.prbs --out $@
 
@@ -30,7 +25,6 @@ build/prbs/prbs7.spice: gustia/prbs.py
 check: all
 	status=0; \
 	$(MAKE) test || status=1; \
-	$(MAKE) resistors || status=1; \
 	for config in $(CONFIGS); do signoff run $$config || status=1; done; \
 	exit $$status
 

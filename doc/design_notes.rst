@@ -159,5 +159,16 @@ Ground gain at the capacitor corners
       of ground gain and -47.2 dB of supply gain. This is what a dummy capacitance trimmed at bring-up would
       reach, and it shows that the capacitance difference is the whole cause.
 
-   A fixed MIM can't meet the row at every corner, so ground_gain stays in signoff/pending with its best
-   figure. The fix is a trimmed dummy capacitance, which needs more pins and its own review.
+   These attempts ran on the schematic before the post-amplifier's pair was widened. With the wider pair
+   (gain 3.5 instead of 3.1) and the drawn core extracted, ``signoff run signoff/gustia.toml`` in
+   ``.ci/run`` gives -12.8 dB at slow_hot, -13.0 dB at slow_cold, -17.6 dB at both fast corners and
+   -52.7 dB at tt. A fixed MIM can't meet the row at every corner, so ground_gain stays in signoff/pending
+   with its best figure. The fix is a trimmed dummy capacitance, which needs more pins and its own review.
+
+Schematic slip no longer reaching the rows
+   Once tia_pair was drawn, the planted fault rf_length_typo (RF typed with L = 0.99 um in the schematic)
+   stopped moving the transimpedance, because every row now simulates the extracted layout, whose RF is
+   right. The slip is a mismatch between schematic and layout, and tia_pair's lvs reports it (XRFP is
+   L = 0.99 um in the schematic and 9.9 um in the layout). The fault now also stands in
+   signoff/tia_pair.toml against lvs, and its entry against the transimpedance stays in gustia.toml as a
+   listed miss.

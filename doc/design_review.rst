@@ -163,7 +163,8 @@ front end with the psrr bench (``signoff sim signoff/gustia.toml psrr --corner N
    * - 14
      - The MIM follows the kit's capacitor corner and the photodiode does not: 0.340 pF with cap high and
        0.263 pF with cap low against a fixed 0.3 pF. The front end's ground gain is -14.0 dB at slow_hot,
-       -14.1 dB at slow_cold and -18.6 dB at both fast corners, against -20 dB. The same difference sets the
+       -14.1 dB at slow_cold and -18.6 dB at both fast corners, against -20 dB (-12.8, -13.0 and -17.6 dB
+       with the post-amplifier widened and the core extracted). The same difference sets the
        supply gain at slow_hot (-34.6 dB). With the MIM resized by hand to 0.300 pF at slow_hot, ground gain is
        -47.3 dB and supply gain -47.2 dB, so the difference of capacitance is the whole cause.
      - major

@@ -134,7 +134,6 @@ Longer runs are make targets outside CI, each recorded in doc/:
 | `make mismatch` | offset and psrr at tt over 300 fixed seeds | doc/mismatch.md |
 | `make crossings` | the block benches and a headroom bench at the crossing corners (benches/crossings.toml) | doc/crossings.rst |
 | `make opcheck` | the operating point against a supply-ramp transient at the five corners | doc/design_notes.rst |
-| `make resistors` | res_high_po sizes of the drawn core against its schematic, which lvs does not compare (also in `make check`) | |
 | `doc/tia_pair_layout.png` | the picture of the drawn core | |
 
 The PRBS7 pattern (x^7 + x^6 + 1) is written by `python3 -m gustia.prbs` into `build/prbs` when you run
