@@ -21,7 +21,7 @@ as common mode.
 
 The offset loop senses OUTP and OUTN through an RC pre-filter, integrates on Cint and steers the injection
 pair until the differential output is zero. This removes the average photocurrent, the TIA pair's mismatch
-and the post-amplifier's offset together, and sets the low cut-off near 32 kHz (ac bench at tt). A weak-inversion beta
+and the post-amplifier's offset together, and sets the low cut-off near 36 kHz (ac bench at tt). A weak-inversion beta
 multiplier with start-up biases the tails (vbn), the injection pair's reference gate (vref) and a 20 uA
 IBIAS sink for the next stage.
 
@@ -64,37 +64,47 @@ pfet_01v8.
 
 The Source column says, row by row, which netlists made the figure: tia_pair as extracted from its layout and
 the other blocks as schematics with junction areas and estimated wire loads. The real-number model is not
-built yet, so its rows are not measured. ground_gain is the project's own row; it is missed at the slow and
+built yet, so its rows are not measured. signoff's Status column says "on the schematic" because three of
+the four blocks are still schematics. ground_gain is the project's own row; it is missed at the slow and
 fast corners and stays in `signoff/pending` (see doc/design_review.rst, finding 14).
 
 <!-- results: begin -->
-Written by `python3 scripts/readme_table.py` from the spec/table.md of `signoff run signoff/gustia.toml`.
+Written by `python3 scripts/readme_table.py` from the spec/table.md of `signoff run signoff/gustia.toml, in .ci/run on a clean clone of 6161df4`.
 
-| Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
-|---|---|---|---|---|---|---|---|
-| differential transimpedance at 10 MHz | at least 66 | 74.079 | dBOhm | fast_hot | 74.079 | 78.098 | met on the schematic |
-| -3 dB bandwidth of the differential transimpedance | at least 350 | 799.18 | MHz | slow_hot | 799.18 | 1063.7 | met on the schematic |
-| TIA loop phase margin, main and dummy | at least 50 | 85.964 | deg | slow_cold | 85.964 | 94.851 | met on the schematic |
-| offset-cancellation loop phase margin | at least 60 | 76.947 | deg | slow_cold | 76.947 | 79.914 | met on the schematic |
-| supply to differential output, worst from 1 kHz to 100 MHz | at most -20 | -34.555 | dB | slow_hot | -49.881 | -34.555 | met on the schematic |
-| supply to differential output, every mismatch sample | at most -20 | -45.071 | dB | tt sample 13 | -52.568 | -45.071 | met on the schematic |
-| supply to differential output, stretch | at most -30 | -34.555 | dB | slow_hot | -49.881 | -34.555 | met on the schematic (stretch) |
-| untrimmed differential output offset from the operating point | at most 5 | 3.4053 | mV | tt sample 21 | 0.015789 | 3.4053 | met on the schematic |
-| input-referred noise current, output noise to 500 MHz over midband transimpedance | at most 200 | 118.72 | nA | tt | 118.72 | 118.72 | met on the schematic |
-| input-referred noise current, stretch | at most 150 | 118.72 | nA | tt | 118.72 | 118.72 | met on the schematic (stretch) |
-| supply power from a transient | at most 9 | 6.0479 | mW | tt | 6.0479 | 6.0479 | met on the schematic |
-| eye opening about 0 V, share of Ipp x 1995 Ohm, worst of 10 and 50 uA patterns | at least 70 | 318.23 | % | tt | 318.23 | 330.91 | met on the schematic |
-| eye opening about 0 V, share of Ipp x 1995 Ohm, worst of 10 and 50 uA patterns | at least 70 | 245.9 | % | fast_cold | 245.9 | 399.94 | met on the schematic |
-| bias reference current after fast and slow supply ramps | at least 10, at most 40 | 14.757 | uA | slow_cold | 14.757 | 26.474 | met on the schematic |
-| model bandwidth against the transistors at the same corner | at most 10 |  | % |  |  |  | not measured |
-| long PRBS7 eye from the model, recorded | no limit |  | % |  |  |  | not measured (stretch) |
-| offset-loop settling after power-up with data, from the model, recorded | no limit |  | us |  |  |  | not measured (stretch) |
+| Row | Source | Limit | Worst | Unit | Where | Least | Greatest | Status |
+|---|---|---|---|---|---|---|---|---|
+| differential transimpedance at 10 MHz | tia_pair extracted; postamp, offset_loop, bias schematic | at least 66 | 75.18 | dBOhm | fast_hot | 75.18 | 79.23 | met on the schematic |
+| -3 dB bandwidth of the differential transimpedance | tia_pair extracted; postamp, offset_loop, bias schematic | at least 350 | 679.01 | MHz | slow_hot | 679.01 | 957.46 | met on the schematic |
+| TIA loop phase margin, main and dummy | tia_pair extracted; postamp, offset_loop, bias schematic | at least 50 | 81.691 | deg | slow_cold | 81.691 | 91.329 | met on the schematic |
+| offset-cancellation loop phase margin | tia_pair extracted; postamp, offset_loop, bias schematic | at least 60 | 75.303 | deg | slow_cold | 75.303 | 78.543 | met on the schematic |
+| supply to differential output, worst from 1 kHz to 100 MHz | tia_pair extracted; postamp, offset_loop, bias schematic | at most -20 | -33.384 | dB | slow_hot | -48.724 | -33.384 | met on the schematic |
+| supply to differential output, every mismatch sample | tia_pair extracted; postamp, offset_loop, bias schematic | at most -20 | -43.497 | dB | tt sample 9 | -51.372 | -43.497 | met on the schematic |
+| supply to differential output, stretch | tia_pair extracted; postamp, offset_loop, bias schematic | at most -30 | -33.384 | dB | slow_hot | -48.724 | -33.384 | met on the schematic (stretch) |
+| untrimmed differential output offset from the operating point | tia_pair extracted; postamp, offset_loop, bias schematic | at most 5 | 3.8748 | mV | tt sample 14 | 0.00078484 | 3.8748 | met on the schematic |
+| input-referred noise current, output noise to 500 MHz over midband transimpedance | tia_pair extracted; postamp, offset_loop, bias schematic | at most 200 | 118.8 | nA | tt | 118.8 | 118.8 | met on the schematic |
+| input-referred noise current, stretch | tia_pair extracted; postamp, offset_loop, bias schematic | at most 150 | 118.8 | nA | tt | 118.8 | 118.8 | met on the schematic (stretch) |
+| supply power from a transient | tia_pair extracted; postamp, offset_loop, bias schematic | at most 9 | 6.0827 | mW | tt | 6.0827 | 6.0827 | met on the schematic |
+| eye opening about 0 V, share of Ipp x 1995 Ohm, worst of 10 and 50 uA patterns | tia_pair extracted; postamp, offset_loop, bias schematic | at least 70 | 358.09 | % | tt | 358.09 | 375.2 | met on the schematic |
+| eye opening about 0 V, share of Ipp x 1995 Ohm, worst of 10 and 50 uA patterns | tia_pair extracted; postamp, offset_loop, bias schematic | at least 70 | 276.22 | % | fast_cold | 276.22 | 455.64 | met on the schematic |
+| bias reference current after fast and slow supply ramps | tia_pair extracted; postamp, offset_loop, bias schematic | at least 10, at most 40 | 14.757 | uA | slow_cold | 14.757 | 26.474 | met on the schematic |
+| model bandwidth against the transistors at the same corner | model | at most 10 |  | % |  |  |  | not measured |
+| long PRBS7 eye from the model, recorded | model | no limit |  | % |  |  |  | not measured (stretch) |
+| offset-loop settling after power-up with data, from the model, recorded | model | no limit |  | us |  |  |  | not measured (stretch) |
+| OUTP - OUTN against the chip's ground moving against the board, 1 kHz to 100 MHz, dark and at 25 uA average | tia_pair extracted; postamp, offset_loop, bias schematic | at most -20 | -12.819 | dB | slow_hot | -59.987 | -12.819 | missed on the schematic |
+| -3 dB bandwidth with the core extracted, before the integrator's pad on IN | tia_pair extracted; postamp, offset_loop, bias schematic | at least 420 | 679.01 | MHz | slow_hot | 679.01 | 957.46 | met on the schematic |
 <!-- results: end -->
 
 The drawn core also has its own sign-off, `signoff/tia_pair.toml` (DRC in KLayout's deck and Magic's full
 rules, LVS in Magic and netgen, extraction), with rows on its block bench alone:
 
 <!-- results tia_pair: begin -->
+Written by `python3 scripts/readme_table.py` from the spec/table.md of `signoff run signoff/tia_pair.toml, in .ci/run on a clean clone of 6161df4`.
+
+| Row | Source | Limit | Worst | Unit | Where | Least | Greatest | Status |
+|---|---|---|---|---|---|---|---|---|
+| main against dummy transimpedance at 10 MHz, extracted core | tia_pair extracted | at most 1 | 0.00041561 | % | tt | 4.1301e-05 | 0.00041561 | met |
+| main TIA loop phase margin, extracted core | tia_pair extracted | at least 50 | 78.911 | deg | slow_cold | 78.911 | 90.799 | met |
+| dummy TIA loop phase margin, extracted core | tia_pair extracted | at least 50 | 79.478 | deg | slow_cold | 79.478 | 90.309 | met |
 <!-- results tia_pair: end -->
 
 ## Running it
@@ -148,8 +158,8 @@ start of the transient. Three periods are simulated and the last two are measure
    other (offset bench at tt).
 3. Apply a constant photocurrent of up to 25 uA and check that OUTP - OUTN returns to within a few mV in
    about 20 us, as the offset loop settles.
-4. Drive a light step or a PRBS pattern and look at OUTP - OUTN: it rises with light by about 6.6 kOhm times
-   the photocurrent swing at tt (ac bench).
+4. Drive a light step or a PRBS pattern and look at OUTP - OUTN: it rises with light by about 7.5 kOhm times
+   the photocurrent swing at tt (77.5 dBOhm, ac bench).
 5. Put a small tone (10 MHz to 100 MHz) on the photodiode's bias and check that OUTP - OUTN barely follows
    it. It follows strongly when PDREF is open or tied elsewhere. The residue measures the difference between
    the photodiode's capacitance and the dummy's MIM, which is up to 13 % at the kit's capacitor corners.
