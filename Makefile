@@ -5,9 +5,21 @@ CONFIG := signoff/gustia.toml
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 CORNER ?= tt
 
-.PHONY: all layout check test signoff readme eye blocks bench mismatch opcheck crossings clean
+.PHONY: all layout model check test signoff readme eye blocks bench mismatch opcheck crossings clean
 
-all: build/prbs/prbs7.spice layout
+all: build/prbs/prbs7.spice layout build/model/Vgustia_model
+
+# real-number model of the front end, built by Verilator
+MODEL_SOURCES := $(wildcard model/*.sv)
+
+build/model/Vgustia_model: $(MODEL_SOURCES)
+	mkdir -p build/model
+	verilator --binary --timing --quiet -Wall --top-module gustia_model -j 2 -MAKEFLAGS OPT_FAST=-O2 \
+	  --Mdir build/model/obj -o ../Vgustia_model $(MODEL_SOURCES)
+
+# the model at one corner, fitted from its blocks: make model CORNER=slow_hot
+model: all
+	signoff sim $(CONFIG) model --corner $(CORNER)
 
 # the drawn TIA pair core, and its picture in doc/
 layout: build/gds/tia_pair.gds

@@ -196,19 +196,28 @@ def step_bandwidth(time, volts, dt):
 
 
 def settle_time(time, volts, period, final_periods=5, tolerance=SETTLE_TOLERANCE):
-    """Time after which the output's average over each pattern period stays within tolerance of its final value."""
+    """Time after which the output's average over each pattern period stays within tolerance of its final value.
+
+    The samples must be evenly spaced with a whole number of them in a period, so that every period's average
+    sees the pattern at the same phases.
+    """
     time, volts = np.asarray(time, float), np.asarray(volts, float)
-    count = int((time[-1] - time[0]) // period)
+    spacing = np.diff(time)
+    if spacing.size == 0 or not np.allclose(spacing, spacing.mean(), rtol=1e-3):
+        raise MeasureError("the samples must be evenly spaced")
+    per_period = period / spacing.mean()
+    if abs(per_period - round(per_period)) > 1e-3:
+        raise MeasureError(f"a period holds {per_period:.4f} samples, not a whole number")
+    per_period = int(round(per_period))
+    count = volts.size // per_period
     if count < final_periods + 2:
         raise MeasureError(f"the run holds {count} pattern periods, too few to judge settling")
-    edges = time[0] + period * np.arange(count + 1)
-    index = np.searchsorted(time, edges)
-    averages = np.array([volts[a:b].mean() for a, b in zip(index[:-1], index[1:])])
+    averages = volts[:count * per_period].reshape(count, per_period).mean(axis=1)
     final = averages[-final_periods:].mean()
     outside = np.where(np.abs(averages - final) > tolerance)[0]
     if outside.size and outside[-1] >= count - final_periods:
         raise MeasureError("the output has not settled by the end of the run")
-    return float(edges[outside[-1] + 1] - time[0]) if outside.size else 0.0
+    return float((outside[-1] + 1) * period) if outside.size else 0.0
 
 
 # Running ngspice and the model
@@ -292,8 +301,9 @@ def main(argv=None):
         # build the model once; make does nothing when it is up to date
         run(["make", "-s", BINARY], root, str(folder / "make.log"))
 
-        # bandwidth from a small step
-        dt = 5e-12
+        # bandwidth from a small step; a whole number of steps in a unit interval
+        unit = prbs.UNIT_INTERVAL
+        dt = unit / 320
         settings = {"dt": dt, "t_stop": 100e-9, "vd0": 0.0, "seed": NOISE_SEED, "t_record": 2e-9,
                     "t_sample": dt}
         model = dict(parameters, noise_rms=0.0)
@@ -308,12 +318,11 @@ def main(argv=None):
 
         # long PRBS7 eyes with noise, from the settled state
         model = dict(parameters, noise_rms=noise_per_sample(parameters, input_noise, dt))
-        unit = prbs.UNIT_INTERVAL
         for current in EYE_CURRENTS:
             times, currents, bits = prbs_points(current, LONG_PERIODS)
             vd0 = injection_for(parameters, currents[0])
             stop = prbs.stop_time(LONG_PERIODS)
-            settings = {"dt": dt, "t_stop": stop, "vd0": vd0, "seed": NOISE_SEED, "t_record": 0.0,
+            settings = {"dt": dt, "t_stop": stop + unit, "vd0": vd0, "seed": NOISE_SEED, "t_record": 0.0,
                         "t_sample": unit / 20}
             name = f"eye_{current * 1e6:.0f}ua"
             time, volts, _, _ = run_model(folder, name, model, settings, times, currents, root)
@@ -322,13 +331,16 @@ def main(argv=None):
             print(f"eye_pct = {eye_percent(opening, current):.6g}")
 
         # settling after power-up with data at 25 uA average
-        dt = 10e-12
-        periods = 1500
+        dt = unit / 160
+        periods = 600
         times, currents, _ = prbs_points(SETTLE_AVERAGE * prbs.LENGTH / prbs.ONES, periods)
         settings = {"dt": dt, "t_stop": prbs.stop_time(periods), "vd0": 0.0, "seed": NOISE_SEED,
                     "t_record": 0.0, "t_sample": unit / 2}
         time, volts, _, _ = run_model(folder, "settle", dict(model, noise_rms=0.0), settings, times, currents, root)
-        print(f"settle_us = {settle_time(time, volts, prbs.LENGTH * unit) * 1e6:.6g}")
+        try:
+            print(f"settle_us = {settle_time(time, volts, prbs.LENGTH * unit) * 1e6:.6g}")
+        except MeasureError as error:
+            print(f"settle: no figure, {error}")
     except MeasureError as error:
         print(f"error: {error}")
         return 1
