@@ -63,8 +63,8 @@ pfet_01v8.
 ## Results
 
 The Source column says, row by row, which netlists made the figure: tia_pair as extracted from its layout and
-the other blocks as schematics with junction areas and estimated wire loads. The real-number model is not
-built yet, so its rows are not measured. signoff's Status column says "on the schematic" because three of
+the other blocks as schematics with junction areas and estimated wire loads, or the real-number model, whose
+parameters are fitted at each corner from those same netlists. signoff's Status column says "on the schematic" because three of
 the four blocks are still schematics. ground_gain is the project's own row; it is missed at the slow and
 fast corners and stays in `signoff/pending` (see doc/design_review.rst, finding 14).
 
@@ -109,8 +109,8 @@ Written by `python3 scripts/readme_table.py` from the spec/table.md of `signoff 
 
 ## Running it
 
-You need ngspice 45, Magic, netgen, KLayout, the sky130A PDK under `$PDK_ROOT`, Python 3 with numpy, pytest
-and the klayout module, and `signoff`, the project's sign-off tool. `signoff` runs every bench at every corner and mismatch sample and holds each figure
+You need ngspice 45, Magic, netgen, KLayout, Verilator 5, the sky130A PDK under `$PDK_ROOT`, Python 3 with
+numpy, scipy, pytest and the klayout module, and `signoff`, the project's sign-off tool. `signoff` runs every bench at every corner and mismatch sample and holds each figure
 to the specification's limits. Only a run that ends in SIGNOFF PASS is signed off; SIGNOFF OPEN means that
 everything that failed is listed in `signoff/pending`.
 
@@ -136,6 +136,31 @@ One bench at one corner, while designing:
 | power | power_mw, mean supply power of a transient at 25 uA |
 | prbs | eye_pct and mean_mv of PRBS7 at 10 and 50 uA peak to peak (`gustia/eye.py`) |
 | startup | iref_ua, the IBIAS current after 1 us and 1 ms supply ramps |
+| model | bw_error_pct, eye_pct (long PRBS7 with noise, 10 and 50 uA), settle_us, loop_unity_khz, and the fitted parameters (`gustia/model.py`) |
+
+## The real-number model
+
+`model/` holds a SystemVerilog model of the front end with real-valued ports, one module a block, built by
+Verilator (`--binary`) into `build/model/Vgustia_model` and stepped at a fixed time step. Its equations:
+
+| Block | Equation |
+|---|---|
+| TIA pair | v_tia = tia_z0 w0^2 / (s^2 + s w0 / tia_q + w0^2) (i_pd + i_noise - i_inj) |
+| post-amplifier | v_out = out_limit tanh(pa_gain v_tia / out_limit) / (1 + s / (2 pi pa_fp)) |
+| offset loop | cint d(vd)/dt = ota_imax tanh(ota_gm v_f / ota_imax) - ota_go vd, with v_f = v_out / (1 + s / (2 pi ota_fp)) |
+| injection pair | i_inj = inj_range tanh(inj_gm vd / inj_range) |
+
+The model bench (`python3 -m gustia.model`) fits these parameters at each corner from two ngspice runs of
+the blocks, wired as in the front end with tia_pair extracted: the TIA pair and the post-amplifier from one AC
+sweep, the offset loop's integrator from the same sweep with the loop opened above a few microhertz, and the
+limits, the injection pair and the OTA's current from DC sweeps. It also runs the whole front end on
+transistors for the bandwidth that the model must match and for the input-referred noise, which the model adds
+as seeded white samples. It then runs the model three times: a 1 uA step (bandwidth), 110 periods of PRBS7 at
+10 and 50 uA peak to peak with noise (eye), and power-up with the 50 uA pattern from a discharged Cint
+(settling of the period average to within 1 mV). Run it alone at one corner, for long patterns without the
+transistor benches:
+
+    make model CORNER=tt
 
 Longer runs are make targets outside CI, each recorded in doc/:
 
