@@ -5,7 +5,7 @@ CONFIG := signoff/gustia.toml
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 CORNER ?= tt
 
-.PHONY: all layout model check test signoff readme eye blocks bench mismatch opcheck crossings clean
+.PHONY: all layout model plots check test signoff readme eye blocks bench mismatch opcheck crossings clean
 
 all: build/prbs/prbs7.spice layout build/model/Vgustia_model
 
@@ -71,6 +71,25 @@ opcheck: all
 # block benches and front-end headroom at the crossing corners, outside CI (doc/crossings.rst)
 crossings: all
 	signoff run benches/crossings.toml -j 2
+
+# the datasheet's curves in doc/, from their own runs in build/plots
+# The psrr run exits 1 while ground_gain is missed (signoff/pending), so make goes on past it; every plot
+# script refuses a run whose ngspice log reports an error.
+PLOT_CORNERS := tt,slow_cold,slow_hot,fast_cold,fast_hot
+plots: all
+	rm -rf build/plots && mkdir -p build/plots
+	signoff sim $(CONFIG) ac --corner $(PLOT_CORNERS) -j 2 --out build/plots/ac
+	-signoff sim $(CONFIG) psrr --samples 0 --corner $(PLOT_CORNERS) -j 2 --out build/plots/psrr
+	signoff sim $(CONFIG) prbs --corner tt --out build/plots/prbs
+	signoff sim $(CONFIG) noise --corner tt --schematic --out build/plots/noise
+	signoff sim $(CONFIG) pad --corner slow_hot --out build/plots/pad
+	signoff sim $(CONFIG) model --corner tt --out build/plots/model
+	$(PYTHON) -m doc.plots.transimpedance --dir build/plots/ac/spec/ac --out doc/transimpedance.png
+	$(PYTHON) -m doc.plots.eye --dir build/plots/prbs/spec/prbs/tt --out doc/eye_transistors.png
+	$(PYTHON) -m doc.plots.model_eye --dir build/plots/model/spec/model/tt --out doc/eye_model.png
+	$(PYTHON) -m doc.plots.rejection --dir build/plots/psrr/spec/psrr --out doc/rejection.png
+	$(PYTHON) -m doc.plots.noise --dir build/plots/noise/spec/noise/tt --out doc/noise.png
+	$(PYTHON) -m doc.plots.pad --dir build/plots/pad/spec/pad/slow_hot --out doc/pad_capacitance.png
 
 # 300 fixed seeds of offset and supply rejection at tt, recorded in doc/mismatch.md
 MISMATCH_SAMPLES := 300

@@ -25,6 +25,11 @@ foreach average 0 25.2e-6
   let low_cutoff_khz = f_low / 1e3
   echo "ac: photocurrent $average A"
   print tz_dbohm bw_mhz low_cutoff_khz
+
+  * write the dark curve for doc/transimpedance.png
+  if $average = 0
+    wrdata transimpedance_dark.data tz
+  end
 end
 .endc
 .end

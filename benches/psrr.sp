@@ -32,6 +32,9 @@ foreach average 0 25.2e-6
   let vref_ripple_db = vref_worst
   let vbn_ripple_db = vbn_worst
   print supply_gain_db vref_ripple_db vbn_ripple_db
+  if $average = 0
+    wrdata supply_gain_dark.data gain
+  end
   alter @vdd[acmag] = 0
 
   * the chip's ground and VDD move together against the board
@@ -41,6 +44,9 @@ foreach average 0 25.2e-6
   meas ac gg_worst max ggain
   let ground_gain_db = gg_worst
   print ground_gain_db
+  if $average = 0
+    wrdata ground_gain_dark.data ggain
+  end
   alter @vgnd[acmag] = 0
 end
 .endc

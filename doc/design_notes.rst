@@ -172,3 +172,9 @@ Schematic slip no longer reaching the rows
    L = 0.99 um in the schematic and 9.9 um in the layout). The fault now also stands in
    signoff/tia_pair.toml against lvs, and its entry against the transimpedance stays in gustia.toml as a
    listed miss.
+
+Noise band short of 500 MHz
+   The noise bench's sweep (100 points a decade from 1 kHz to 500 MHz) ended at 489.8 MHz, the last grid
+   point under its stop, so input_noise integrated 2 % less band than it names (118.8 nA at tt, found while
+   the noise budget plot was made). The sweep now stops at 502 MHz and ends on 501.2 MHz, and the noise bench
+   gives 120.3 nA at tt (``signoff sim signoff/gustia.toml noise --corner tt``).

@@ -82,9 +82,9 @@ ac dec 100 1 10g
 let tz = v(outp) - v(outn)
 wrdata front_end.data real(tz) imag(tz)
 
-* output noise to 500 MHz
+* output noise to 500 MHz, whose nearest point above is 501.2 MHz
 * A save list would leave .noise with nothing to store.
-noise v(outp,outn) ipd dec 100 1k 500meg
+noise v(outp,outn) ipd dec 100 1k 502meg
 setplot noise2
 let output_noise_v = onoise_total
 print output_noise_v
