@@ -47,10 +47,14 @@ signoff: all
 	signoff run $(CONFIG)
 
 # copy the last run's results table into the README
+# copy the last run's results tables into the README and the datasheet: make readme RUN="what made them"
+RUN ?= signoff run, from make readme
 readme:
-	$(PYTHON) scripts/readme_table.py --run "signoff run $(CONFIG)"
-	$(PYTHON) scripts/readme_table.py --run "signoff run signoff/tia_pair.toml" --config signoff/tia_pair.toml \
-	  --table build/signoff/tia_pair/spec/table.md --marker "results tia_pair"
+	for document in README.md doc/datasheet.md; do \
+	  $(PYTHON) scripts/readme_table.py --readme $$document --run "signoff run $(CONFIG), $(RUN)" || exit 1; \
+	  $(PYTHON) scripts/readme_table.py --readme $$document --run "signoff run signoff/tia_pair.toml, $(RUN)" \
+	    --config signoff/tia_pair.toml --table build/signoff/tia_pair/spec/table.md --marker "results tia_pair" || exit 1; \
+	done
 
 # PRBS7 eye of the whole front end at one corner
 eye: all

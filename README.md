@@ -191,6 +191,9 @@ start of the transient. Three periods are simulated and the last two are measure
 
 ## Documents
 
-- `doc/design_review.rst`: the review of the architecture, with the test or run that covers each finding.
+- `doc/datasheet.md`: the user's datasheet, with every figure, its source and its curves.
+- `doc/design_review.rst`: the reviews of the architecture, of the first cut and of the PDREF pin, with the
+  test or run that covers each finding.
+- `doc/crossings.rst`, `doc/mismatch.md`: the crossing corners and the 300-seed mismatch run.
 - `doc/design_notes.rst`: failures met during design, with cause and fix.
 - `signoff/pending`: every row not yet met and every part not yet built, with its reason.

@@ -1,0 +1,174 @@
+# gustia front end datasheet
+
+gustia is the analog front end of a 622 Mb/s optical receiver on SKY130. It turns the current of an external
+0.3 pF photodiode into a differential voltage of about 77 dBOhm at typical (75 dBOhm at the fast corners),
+from one 1.8 V supply, beside a noisy serializer. A dummy TIA, a copy of the main TIA with a 0.3 pF MIM in
+place of the photodiode, sees the supply as the main TIA does, and the post-amplifier takes the difference of
+the two, so supply ripple arrives as common mode. An offset loop nulls the average photocurrent and every
+offset of the chain, and a beta-multiplier bias with start-up feeds the blocks and a 20 uA sink for the next
+stage.
+
+## Pins
+
+| Pin | Direction | Function |
+|---|---|---|
+| IN | input | photodiode anode; photocurrent flows into IN |
+| PDREF | input | return of the dummy's 0.3 pF MIM; tie it on the board to the photodiode's cathode, beside the photodiode, with no series part, and never to VDD or VSS |
+| OUTP, OUTN | output | differential output, rising with light; drives one post-amplifier-sized stage |
+| IBIAS | output | current sink for the next stage, 20 uA at typical |
+| VDD | supply | 1.71 to 1.89 V |
+| VSS | supply | ground |
+
+## Operating conditions
+
+| Condition | Range | Note |
+|---|---|---|
+| Supply VDD | 1.71 to 1.89 V | |
+| Temperature | -40 to 85 C | |
+| Photodiode | 0.3 pF, cathode on a clean bias | the benches bias it at 1.8 V |
+| Data | PRBS7 at 622.08 Mb/s, 10 to 50 uA peak to peak | edges of 150 ps in the benches |
+| Average photocurrent | up to 39 uA | the injection pair steers 39 to 58 uA at +-0.3 V of vctl - vref over the locked and crossing corners (doc/crossings.rst) |
+| Output load | one post-amplifier input pair (nfet_01v8_lvt, W = 96 um) and its wiring | |
+| IBIAS load | a diode-connected pfet_01v8 to VDD | 14.8 to 26.5 uA over the corners |
+
+The locked corners are tt (1.8 V, 27 C), slow_cold and slow_hot (ss transistors, high resistors and
+capacitors, 1.71 V, -40 and 85 C), fast_cold and fast_hot (ff, low resistors and capacitors, 1.89 V, -40 and
+85 C). Mismatch rows use 30 fixed seeds at tt.
+
+## Results
+
+The tables are copied by `make readme` from the last sign-off run (`signoff run` in `.ci/run` on a clean
+clone), whose commit they name. The Source column says which netlists made each figure: tia_pair as extracted
+from its drawn layout (capacitance only) and the other blocks as schematics with junction areas and estimated
+wire loads, or the real-number model fitted from those netlists at the same corner. signoff's Status column
+says "on the schematic" because three of the four blocks are still schematics.
+
+<!-- results: begin -->
+<!-- results: end -->
+
+The drawn core's own sign-off (`signoff/tia_pair.toml`), on its block bench with an ideal 20 uA bias:
+
+<!-- results tia_pair: begin -->
+<!-- results tia_pair: end -->
+
+### Unmet and stretch figures
+
+- **Ground gain (the project's own row, missed).** With the chip's ground and VDD moving together against the
+  board, OUTP - OUTN follows the bounce at -52.7 dB at tt but at -12.8 dB at slow_hot, -13.0 dB at slow_cold
+  and -17.6 dB at both fast corners, against -20 dB. The dummy's MIM moves 13 % with the kit's capacitor
+  corner while the photodiode stays at 0.3 pF, and the difference current sees the full transimpedance. A
+  dummy capacitance trimmed at bring-up would reach about -47 dB (doc/design_review.rst, finding 14). Until
+  then, keep the chip's ground and the photodiode's bias close on the board.
+- **Supply gain, stretch row (-30 dB).** Met: -33.4 dB at slow_hot, where the same MIM difference sets it.
+- **Noise, stretch row (150 nA).** Met: 120 nA at tt.
+- **Long eye and settling (recorded rows).** From the model: see the results table and the curves.
+
+## Curves
+
+Every curve is written by a script in `doc/plots/` from the runs of `make plots` (one `signoff sim` per bench,
+into `build/plots`), which names its run in the picture's footnote.
+
+### Transimpedance
+
+![Transimpedance against frequency at the five corners](transimpedance.png)
+
+At tt the transimpedance is flat within 0.1 dB from 1 to 100 MHz. It rises 1.5 to 1.9 dB between 120 and 250 kHz,
+where the offset loop hands over, and falls below about 36 kHz (typical), where the loop cancels the average
+photocurrent. The slow corners have the most transimpedance (high resistors) and the least bandwidth.
+
+### Eyes
+
+![PRBS7 eye at 10 and 50 uA, transistors at tt](eye_transistors.png)
+
+![Long PRBS7 eye of the model with input noise, tt](eye_model.png)
+
+The transistor eye is two pattern periods after a settled start (prbs bench). The model's eye is 109
+periods with the input-referred noise of the noise bench added as seeded white samples. The 50 uA eye is
+compressed by the post-amplifier's limiting, about 0.5 V differential.
+
+### Supply and ground rejection
+
+![Supply gain and ground gain against frequency at the five corners](rejection.png)
+
+Supply gain is OUTP - OUTN against VDD alone, and ground gain against the chip's ground and VDD moving
+together while the photodiode's bias and the next stage stay on the board.
+
+### Noise
+
+![Input-referred noise density and the noise budget at tt](noise.png)
+
+The noise budget is taken from the per-device contributions that ngspice's .noise reports for the noise
+bench, with every block from its schematic so that devices keep their names. The two feedback resistors give
+45 % of the output noise power and the injection pair 31 %, so the kit's poly resistors do make noise in
+.noise. The density rises below 100 kHz because the offset loop removes the transimpedance there.
+
+### Capacitance on IN
+
+![Bandwidth and supply gain against extra capacitance on IN at slow_hot](pad_capacitance.png)
+
+A pad and its ESD on IN, which the dummy does not carry, lower the bandwidth and unbalance the pair. At
+slow_hot the bandwidth falls from 679 MHz with nothing added to 533 MHz with 200 fF. The supply gain is best
+near 50 fF (-45 dB), because the dummy's MIM runs 13 % high at this corner, and rises to -21 dB at 200 fF.
+Keep the pad and ESD capacitance on IN under about 100 fF, where the supply gain is still -30 dB.
+
+### Drawn core
+
+![The drawn TIA pair core](tia_pair_layout.png)
+
+The core (44.3 um by 49.0 um) is drawn by `layout/tia_pair.py`. The main and dummy M1 fingers are interleaved
+in one common-centroid row with shorted dummies at its ends, RD and RF of both sides share one resistor array
+with dummy stripes at its ends, the injection pair is interleaved, and inp and inn leave the core as mirror
+images. The MIM's top plate is contacted by a small via pad, so that little metal4 lies over the plate.
+
+## Design choices
+
+### Headroom at the slow, cold corner
+
+Every stage is stacked from the TIA's output level, which is one standard-threshold V_GS above VSS (0.88 V at
+tt). At slow_cold the threshold is highest and the supply lowest, so the chain is sized there. M1 is wide
+(W = 60 um at L = 0.15 um) so that its V_GS stays near 0.8 V, and RD drops 0.79 V at slow_cold against 0.92 V
+at tt (tia_pair bench in `make crossings`). The injection pair is wide and lightly degenerated so that its
+sources sit near 0.43 V and its tail stays saturated; its drains keep at least 63 mV over V_DSAT at every
+crossing corner. The offset loop's OTA drives its load gates from followers instead of diode-connecting them,
+because a diode would hold its drains a V_SG below VDD, under the input pair's sources at 1.55 V. The bias's
+cascodes are biased from the core's own branches so that the core keeps its V_DS at slow_cold. The tightest
+headroom found is not cold but hot: the post-amplifier's tail keeps 52 mV over V_DSAT on a '1' bit at ss with
+low resistors at 85 C, where the bias current is highest (doc/crossings.rst).
+
+### nfet_01v8_lvt only in the post-amplifier pair
+
+The post-amplifier's input pair sits on the TIA's output, and its tail's V_DSAT reaches 0.158 V at the hot,
+slow corners. With nfet_01v8 in the pair, the postamp bench gives the tail 0.185 V at tt and 0.111 V at slow_cold;
+with nfet_01v8_lvt it gives 0.271 V and 0.184 V (a scratch copy of the cell with the pair swapped, `signoff
+sim signoff/gustia.toml postamp_tt`). Everywhere else standard-threshold devices are used, because they
+match better (3.36 mV um against 5.46 mV um) and leak less, and no other stage is short of headroom.
+
+### Feedback and load resistors in res_high_po
+
+RF and RD set the transimpedance and the TIA's gain, and they must track between the main TIA and the dummy.
+res_high_po (325 Ohm per square) keeps RF (2.56 kOhm) and RD (800 Ohm) short, so their capacitance to the
+substrate is small against the 0.3 pF input, and wide (1.41 um and 5.73 um), so that their mismatch
+(2.06 % um) stays under the offset loop's range. Its temperature coefficient (+0.51e-3 per K) moves RF by
+6 % (0.5 dB) over the temperature range. res_xhigh_po was not used, because ngspice loses its
+temperature coefficient and can find a false operating point with it.
+
+## Real-number model
+
+`model/` holds a SystemVerilog model with real-valued ports, built by Verilator. Its parameters are fitted at
+each corner from the blocks' own netlists (tia_pair extracted), and its bandwidth is held within 10 % of the
+transistors' at the same corner (model_bandwidth). It gives the long PRBS7 eyes with noise and the offset
+loop's settling after power-up with data, which the transistor benches can't afford. Run it alone with
+`make model CORNER=tt`.
+
+## Bring-up
+
+1. Check the bias first: IBIAS should sink 15 to 27 uA, and the supply current should be near 3.4 mA at
+   1.8 V.
+2. Check the output level: with no light, OUTP and OUTN sit near VDD - 0.23 V and within a few mV of each
+   other.
+3. Apply a constant photocurrent of up to 25 uA and check that OUTP - OUTN returns to within 1 mV in about
+   20 to 30 us, as the offset loop settles.
+4. Drive a light step or a PRBS pattern and look at OUTP - OUTN: it rises with light by about 7.5 kOhm times
+   the photocurrent swing at tt.
+5. Put a small tone (10 MHz to 100 MHz) on the photodiode's bias and check that OUTP - OUTN barely follows
+   it. It follows strongly when PDREF is open or tied elsewhere.
