@@ -69,7 +69,7 @@ the four blocks are still schematics. ground_gain is the project's own row; it i
 fast corners and stays in `signoff/pending` (see doc/design_review.rst, finding 14).
 
 <!-- results: begin -->
-Written by `python3 scripts/readme_table.py` from the spec/table.md of `signoff run signoff/gustia.toml, in .ci/run on a clean clone of 6161df4`.
+Written by `python3 scripts/readme_table.py` from the spec/table.md of `signoff run signoff/gustia.toml, in .ci/run on a clean clone of c011806`.
 
 | Row | Source | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|---|
@@ -81,24 +81,25 @@ Written by `python3 scripts/readme_table.py` from the spec/table.md of `signoff 
 | supply to differential output, every mismatch sample | tia_pair extracted; postamp, offset_loop, bias schematic | at most -20 | -43.497 | dB | tt sample 9 | -51.372 | -43.497 | met on the schematic |
 | supply to differential output, stretch | tia_pair extracted; postamp, offset_loop, bias schematic | at most -30 | -33.384 | dB | slow_hot | -48.724 | -33.384 | met on the schematic (stretch) |
 | untrimmed differential output offset from the operating point | tia_pair extracted; postamp, offset_loop, bias schematic | at most 5 | 3.8748 | mV | tt sample 14 | 0.00078484 | 3.8748 | met on the schematic |
-| input-referred noise current, output noise to 500 MHz over midband transimpedance | tia_pair extracted; postamp, offset_loop, bias schematic | at most 200 | 118.8 | nA | tt | 118.8 | 118.8 | met on the schematic |
-| input-referred noise current, stretch | tia_pair extracted; postamp, offset_loop, bias schematic | at most 150 | 118.8 | nA | tt | 118.8 | 118.8 | met on the schematic (stretch) |
+| input-referred noise current, output noise to 500 MHz over midband transimpedance | tia_pair extracted; postamp, offset_loop, bias schematic | at most 200 | 120.27 | nA | tt | 120.27 | 120.27 | met on the schematic |
+| input-referred noise current, stretch | tia_pair extracted; postamp, offset_loop, bias schematic | at most 150 | 120.27 | nA | tt | 120.27 | 120.27 | met on the schematic (stretch) |
 | supply power from a transient | tia_pair extracted; postamp, offset_loop, bias schematic | at most 9 | 6.0827 | mW | tt | 6.0827 | 6.0827 | met on the schematic |
 | eye opening about 0 V, share of Ipp x 1995 Ohm, worst of 10 and 50 uA patterns | tia_pair extracted; postamp, offset_loop, bias schematic | at least 70 | 358.09 | % | tt | 358.09 | 375.2 | met on the schematic |
 | eye opening about 0 V, share of Ipp x 1995 Ohm, worst of 10 and 50 uA patterns | tia_pair extracted; postamp, offset_loop, bias schematic | at least 70 | 276.22 | % | fast_cold | 276.22 | 455.64 | met on the schematic |
 | bias reference current after fast and slow supply ramps | tia_pair extracted; postamp, offset_loop, bias schematic | at least 10, at most 40 | 14.757 | uA | slow_cold | 14.757 | 26.474 | met on the schematic |
-| model bandwidth against the transistors at the same corner | model | at most 10 |  | % |  |  |  | not measured |
-| long PRBS7 eye from the model, recorded | model | no limit |  | % |  |  |  | not measured (stretch) |
-| offset-loop settling after power-up with data, from the model, recorded | model | no limit |  | us |  |  |  | not measured (stretch) |
+| model bandwidth against the transistors at the same corner | model | at most 10 | 1.1955 | % | slow_hot | 0.29596 | 1.1955 | met on the schematic |
+| long PRBS7 eye from the model, recorded | model | no limit | 328.08 | % | tt | 246.19 | 425.74 | measured on the schematic (stretch) |
+| offset-loop settling after power-up with data, from the model, recorded | model | no limit | 19.803 | us | tt | 12.249 | 30.011 | measured on the schematic (stretch) |
 | OUTP - OUTN against the chip's ground moving against the board, 1 kHz to 100 MHz, dark and at 25 uA average | tia_pair extracted; postamp, offset_loop, bias schematic | at most -20 | -12.819 | dB | slow_hot | -59.987 | -12.819 | missed on the schematic |
 | -3 dB bandwidth with the core extracted, before the integrator's pad on IN | tia_pair extracted; postamp, offset_loop, bias schematic | at least 420 | 679.01 | MHz | slow_hot | 679.01 | 957.46 | met on the schematic |
+| offset-loop unity-gain frequency of the model, fitted from the blocks at the corner | model | at least 5, at most 100 | 32.839 | kHz | slow_hot | 32.839 | 69.595 | met on the schematic |
 <!-- results: end -->
 
 The drawn core also has its own sign-off, `signoff/tia_pair.toml` (DRC in KLayout's deck and Magic's full
 rules, LVS in Magic and netgen, extraction), with rows on its block bench alone:
 
 <!-- results tia_pair: begin -->
-Written by `python3 scripts/readme_table.py` from the spec/table.md of `signoff run signoff/tia_pair.toml, in .ci/run on a clean clone of 6161df4`.
+Written by `python3 scripts/readme_table.py` from the spec/table.md of `signoff run signoff/tia_pair.toml, in .ci/run on a clean clone of c011806`.
 
 | Row | Source | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|---|
