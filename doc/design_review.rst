@@ -141,7 +141,9 @@ with the project's benches, which name the run in the last column.
      - minor
      - Bandwidth kept at least 420 MHz at every corner with the core extracted; the datasheet shows bandwidth
        and supply gain against extra capacitance on IN.
-     - the project's row bandwidth_budget (ac bench, every corner); datasheet curves in the third release
+     - the project's row bandwidth_budget (ac bench, every corner); the pad bench at slow_hot
+       (doc/pad_capacitance.png in the datasheet: 679 MHz and -33.4 dB with nothing added, 533 MHz and
+       -21.4 dB with 200 fF)
 
 Review of the PDREF pin
 -----------------------
