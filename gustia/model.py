@@ -281,11 +281,12 @@ def main(argv=None):
         folder = Path(arguments.dir)
 
         # simulate the blocks and the front end
+        outputs = {}
         for name, text in decks(header, netlist, root).items():
             (folder / f"{name}.sp").write_text(text)
             print(f"model: running {name}.sp", file=sys.stderr)
-            output = run(["ngspice", "-b", f"{name}.sp"], folder, f"{name}.log")
-        noise_lines = [line for line in output.splitlines() if line.startswith("output_noise_v")]
+            outputs[name] = run(["ngspice", "-b", f"{name}.sp"], folder, f"{name}.log")
+        noise_lines = [line for line in outputs["front_end"].splitlines() if line.startswith("output_noise_v")]
         if len(noise_lines) != 1:
             raise MeasureError("the front-end run printed no output_noise_v")
         output_noise = float(noise_lines[0].split("=")[1])

@@ -64,17 +64,29 @@ def crossing_start(time, volts, unit_interval, after):
     return after + (phase - after) % unit_interval
 
 
-def read_runs(folder):
-    """(peak-to-peak current in A, path) of each prbs_<N>ua.data file, by rising current."""
+def read_runs(folder, prefix="prbs", suffix=".data"):
+    """(peak-to-peak current in A, path) of each <prefix>_<N>ua<suffix> file, by rising current."""
     runs = []
-    for path in Path(folder).glob("prbs_*ua.data"):
-        named = re.fullmatch(r"prbs_(\d+(?:\.\d+)?)ua\.data", path.name)
+    for path in Path(folder).glob(f"{prefix}_*ua{suffix}"):
+        named = re.fullmatch(rf"{prefix}_(\d+(?:\.\d+)?)ua{re.escape(suffix)}", path.name)
         if not named:
             raise MeasureError(f"{path.name} does not name its peak-to-peak current in uA")
         runs.append((float(named[1]) * 1e-6, path))
     if not runs:
-        raise MeasureError(f"no prbs_*ua.data file in {folder}")
+        raise MeasureError(f"no {prefix}_*ua{suffix} file in {folder}")
     return sorted(runs)
+
+
+def measured_panel(ax, time, volts, window, title_for):
+    """Measure the eye as gustia.eye does, put the crossings at whole UI and draw it.
+
+    title_for(opening) gives the panel's title. Returns (opening, delay, traces drawn).
+    """
+    start, stop = window
+    opening, delay = eye.eye_opening(time, volts, prbs.sequence(), prbs.LEAD_IN, prbs.UNIT_INTERVAL, start, stop)
+    first = crossing_start(time, volts, prbs.UNIT_INTERVAL, start)
+    count = plot_eye(time, volts, prbs.UNIT_INTERVAL, first, title_for(opening), ax, stop=stop)
+    return opening, delay, count
 
 
 def main(argv=None):
@@ -85,20 +97,13 @@ def main(argv=None):
     folder = Path(args.dir)
     label, view = common.run_conditions(folder)
     runs = read_runs(folder)
-    bits = prbs.sequence()
-    window_start, window_stop = prbs.window()
     fig, panels = common.figure(columns=len(runs), squeeze=False)
 
     for (peak_to_peak, path), ax in zip(runs, panels[0]):
         table = common.read_table(path, 2)
-        time, volts = table[:, 0], table[:, 1]
-
-        # measure as gustia.eye does, and put the crossings at whole UI
-        opening, delay = eye.eye_opening(time, volts, bits, prbs.LEAD_IN, prbs.UNIT_INTERVAL,
-                                         window_start, window_stop)
-        start = crossing_start(time, volts, prbs.UNIT_INTERVAL, window_start)
-        title = f"{peak_to_peak * 1e6:g} uA peak to peak, opening {opening * 1e3:.1f} mV"
-        count = plot_eye(time, volts, prbs.UNIT_INTERVAL, start, title, ax, stop=window_stop)
+        opening, delay, count = measured_panel(
+            ax, table[:, 0], table[:, 1], prbs.window(),
+            lambda opening: f"{peak_to_peak * 1e6:g} uA peak to peak, opening {opening * 1e3:.1f} mV")
         print(f"eye: {path.name}, {count} traces, opening {opening * 1e3:.2f} mV at {delay * 1e12:.0f} ps")
 
     fig.suptitle(f"PRBS7 at {prbs.BIT_RATE / 1e6:.2f} Mb/s, {label}, tia_pair {view}", fontsize=10)

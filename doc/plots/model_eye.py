@@ -6,7 +6,7 @@ import sys
 from pathlib import Path
 
 from doc.plots import common
-from doc.plots.eye import crossing_start, plot_eye
+from doc.plots.eye import measured_panel, read_runs
 from gustia import eye, prbs
 from gustia.model import LONG_PERIODS
 from gustia.waveform import MeasureError
@@ -32,23 +32,15 @@ def main(argv=None):
     args = parser.parse_args(argv)
     folder = Path(args.dir)
     label = model_conditions(folder)
-    runs = sorted(folder.glob("eye_*ua.out"), key=lambda path: float(re.findall(r"\d+", path.name)[0]))
-    if not runs:
-        raise MeasureError(f"no eye_*ua.out file in {folder}")
-    bits = prbs.sequence()
-    window_start, window_stop = prbs.window(LONG_PERIODS)
+    runs = read_runs(folder, "eye", ".out")
     fig, panels = common.figure(columns=len(runs), squeeze=False)
 
-    for path, ax in zip(runs, panels[0]):
+    for (peak_to_peak, path), ax in zip(runs, panels[0]):
         table = common.read_table(path, 4)
-        time, volts = table[:, 0], table[:, 1]
-        peak_to_peak = float(re.findall(r"\d+", path.name)[0]) * 1e-6
-
-        # measure as the model bench does, and put the crossings at whole UI
-        opening, _ = eye.eye_opening(time, volts, bits, prbs.LEAD_IN, prbs.UNIT_INTERVAL, window_start, window_stop)
-        start = crossing_start(time, volts, prbs.UNIT_INTERVAL, window_start)
-        title = f"{peak_to_peak * 1e6:g} uA, opening {opening * 1e3:.1f} mV ({eye.eye_percent(opening, peak_to_peak):.0f} %)"
-        count = plot_eye(time, volts, prbs.UNIT_INTERVAL, start, title, ax, stop=window_stop)
+        opening, _, count = measured_panel(
+            ax, table[:, 0], table[:, 1], prbs.window(LONG_PERIODS),
+            lambda opening: f"{peak_to_peak * 1e6:g} uA, opening {opening * 1e3:.1f} mV "
+                            f"({eye.eye_percent(opening, peak_to_peak):.0f} %)")
         print(f"model_eye: {path.name}, {count} traces, opening {opening * 1e3:.2f} mV")
 
     fig.suptitle(f"Model, {LONG_PERIODS - 1} PRBS7 periods with input noise, {label}", fontsize=10)
