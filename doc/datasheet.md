@@ -84,6 +84,8 @@ Written by `python3 scripts/readme_table.py` from the spec/table.md of `signoff 
 
 ### Unmet and stretch figures
 
+The figures below are from the sign-off run that the tables name.
+
 - **Ground gain (the project's own row, missed).** With the chip's ground and VDD moving together against the
   board, OUTP - OUTN follows the bounce at -52.7 dB at tt but at -12.8 dB at slow_hot, -13.0 dB at slow_cold
   and -17.6 dB at both fast corners, against -20 dB. The dummy's MIM moves 13 % with the kit's capacitor
