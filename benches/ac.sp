@@ -5,7 +5,7 @@ Front end transimpedance and bandwidth
 
 Vdd VDD 0 {vdd}
 Ipd pdbias IN dc 0 ac 1
-Xdut IN pdbias OUTP OUTN IBIAS VDD 0 frontend
+Xdut IN pdbias OUTP OUTN IBIAS VDD 0 0 0 0 0 0 0 frontend
 
 .control
 set num_threads=1

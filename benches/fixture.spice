@@ -1,7 +1,7 @@
 * Photodiode, next stage and IBIAS load
 
-* photodiode capacitance to its clean bias
-Vpd pdbias 0 {1.8 + 0}
+* photodiode capacitance to its clean bias, at the top of PDREF's range
+Vpd pdbias 0 {vdd}
 Cpd IN pdbias 0.3p
 
 * next stage on its own supply

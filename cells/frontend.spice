@@ -1,8 +1,8 @@
 * Front end top level
-.subckt frontend IN PDREF OUTP OUTN IBIAS VDD VSS
+.subckt frontend IN PDREF OUTP OUTN IBIAS VDD VSS TRIM0 TRIM1 TRIM2 TRIM3 TRIM4 TRIM5
 
 * TIA pair, loops strapped
-Xtia IN IN dummy dummy PDREF tiap tian vctl vref vbn VDD VSS tia_pair
+Xtia IN IN dummy dummy PDREF tiap tian vctl vref vbn VDD VSS TRIM0 TRIM1 TRIM2 TRIM3 TRIM4 TRIM5 tia_pair
 
 * post-amplifier; the TIAs invert, so the main output feeds inn
 Xpost tian tiap OUTP OUTN vbn VDD VSS postamp

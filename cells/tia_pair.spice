@@ -1,5 +1,5 @@
-* TIA pair with offset injection
-.subckt tia_pair inp fbp inn fbn cref outp outn vctl vref vbn VDD VSS
+* TIA pair with offset injection and trimmed dummy capacitance
+.subckt tia_pair inp fbp inn fbn cref outp outn vctl vref vbn VDD VSS trim0 trim1 trim2 trim3 trim4 trim5
 
 * main TIA
 XM1P outp inp VSS VSS sky130_fd_pr__nfet_01v8 W=60 L=0.15 nf=12 ad=8.7 as=10.15 pd=63.48 ps=74.06 $ W sets V_GS = 0.8 V and gm = 13 mS at 1.15 mA
@@ -24,4 +24,88 @@ XMIN inn vref srcn VSS sky130_fd_pr__nfet_01v8 W=40 L=0.5 nf=8 ad=5.8 as=7.25 pd
 XRSP srcp tail VSS sky130_fd_pr__res_high_po W=1.41 L=12 $ 3.05 kOhm, differential gm = 0.19 mS
 XRSN srcn tail VSS sky130_fd_pr__res_high_po W=1.41 L=12 $ matches XRSP
 XMT tail vbn VSS VSS sky130_fd_pr__nfet_01v8 W=15 L=0.5 nf=3 ad=2.9 as=2.9 pd=21.16 ps=21.16 $ 3 bias units, 57 uA at tt
+
+* trim banks, one on each input, both to cref
+* trim5 puts the units on inp (the photodiode is short of the dummy's MIM),
+* else on inn; trim4 to trim0 switch in 16, 8, 4, 2 and 1 units.
+XBANKP inp cref gp0 gp1 gp2 gp3 gp4 trim_bank
+XBANKN inn cref gn0 gn1 gn2 gn3 gn4 trim_bank
+
+* bank decoder on the filtered supply
+XSEL seln trim5 vddf VSS trim_inverter
+XDP0 gp0 trim0 trim5 vddf VSS trim_nand
+XDP1 gp1 trim1 trim5 vddf VSS trim_nand
+XDP2 gp2 trim2 trim5 vddf VSS trim_nand
+XDP3 gp3 trim3 trim5 vddf VSS trim_nand
+XDP4 gp4 trim4 trim5 vddf VSS trim_nand
+XDN0 gn0 trim0 seln vddf VSS trim_nand
+XDN1 gn1 trim1 seln vddf VSS trim_nand
+XDN2 gn2 trim2 seln vddf VSS trim_nand
+XDN3 gn3 trim3 seln vddf VSS trim_nand
+XDN4 gn4 trim4 seln vddf VSS trim_nand
+
+* An off switch's bottom plate floats, so ripple on its gate reaches the input
+* through the gate overlap and the unit. The decoder therefore runs from VDD
+* filtered to about 3 MHz; its gates draw no current.
+XRF1 VDD vddf1 VSS sky130_fd_pr__res_high_po W=0.35 L=17 $ six stripes, 100 kOhm in all
+XRF2 vddf1 vddf2 VSS sky130_fd_pr__res_high_po W=0.35 L=17
+XRF3 vddf2 vddf3 VSS sky130_fd_pr__res_high_po W=0.35 L=17
+XRF4 vddf3 vddf4 VSS sky130_fd_pr__res_high_po W=0.35 L=17
+XRF5 vddf4 vddf5 VSS sky130_fd_pr__res_high_po W=0.35 L=17
+XRF6 vddf5 vddf VSS sky130_fd_pr__res_high_po W=0.35 L=17
+XCF vddf VSS sky130_fd_pr__cap_mim_m3_1 W=15 L=15 $ 0.47 pF, with the off gates the filter pole
 .ends tia_pair
+
+* One side's bank: 31 units weighted by count
+.subckt trim_bank top cref g0 g1 g2 g3 g4
+XU0 top cref g0 trim_unit
+XU1A top cref g1 trim_unit
+XU1B top cref g1 trim_unit
+XU2A top cref g2 trim_unit
+XU2B top cref g2 trim_unit
+XU2C top cref g2 trim_unit
+XU2D top cref g2 trim_unit
+XU3A top cref g3 trim_unit
+XU3B top cref g3 trim_unit
+XU3C top cref g3 trim_unit
+XU3D top cref g3 trim_unit
+XU3E top cref g3 trim_unit
+XU3F top cref g3 trim_unit
+XU3G top cref g3 trim_unit
+XU3H top cref g3 trim_unit
+XU4A top cref g4 trim_unit
+XU4B top cref g4 trim_unit
+XU4C top cref g4 trim_unit
+XU4D top cref g4 trim_unit
+XU4E top cref g4 trim_unit
+XU4F top cref g4 trim_unit
+XU4G top cref g4 trim_unit
+XU4H top cref g4 trim_unit
+XU4I top cref g4 trim_unit
+XU4J top cref g4 trim_unit
+XU4K top cref g4 trim_unit
+XU4L top cref g4 trim_unit
+XU4M top cref g4 trim_unit
+XU4N top cref g4 trim_unit
+XU4O top cref g4 trim_unit
+XU4P top cref g4 trim_unit
+.ends trim_bank
+
+* One unit: top plate on the input, bottom plate switched to cref
+.subckt trim_unit top cref gate
+XC top bottom sky130_fd_pr__cap_mim_m3_1 W=1.8 L=1.8 $ 6.0 fF at cap low, 9.8 fF at cap high: 31 steps span 100 fF at cap low with the switch's drain, one step is 5.7 fF at cap high
+XS bottom gate cref cref sky130_fd_pr__pfet_01v8 W=14 L=0.15 nf=2 ad=2.03 as=4.06 pd=7.58 ps=15.16 $ 0.8 kOhm at ss, -40 C and cref = 1.5 V; drain shared by the fingers, 3.7 fF off
+.ends trim_unit
+
+* Decoder gates, sized for a firm low on the switch gates
+.subckt trim_nand out a b vdd VSS
+XNA out a mid VSS sky130_fd_pr__nfet_01v8 W=2 L=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ holds up to 16 switch gates at VSS
+XNB mid b VSS VSS sky130_fd_pr__nfet_01v8 W=2 L=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XPA out a vdd vdd sky130_fd_pr__pfet_01v8 W=1 L=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XPB out b vdd vdd sky130_fd_pr__pfet_01v8 W=1 L=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+.ends trim_nand
+
+.subckt trim_inverter out in vdd VSS
+XN out in VSS VSS sky130_fd_pr__nfet_01v8 W=1 L=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XP out in vdd vdd sky130_fd_pr__pfet_01v8 W=1 L=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+.ends trim_inverter

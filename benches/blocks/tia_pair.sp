@@ -13,7 +13,7 @@ Vref vref 0 {1.15 + 0}
 Vctl vctl vref dc 0
 
 * photodiode on the main input
-Vpd pdbias 0 {1.8 + 0}
+Vpd pdbias 0 {vdd}
 Cpd inp pdbias 0.3p
 Iin 0 inp dc 0 ac 0
 Iinn 0 inn dc 0 ac 0
@@ -24,7 +24,7 @@ Itp 0 inp dc 0 ac 0
 Vtn inn fbn dc 0 ac 0
 Itn 0 inn dc 0 ac 0
 
-Xdut inp fbp inn fbn pdbias outp outn vctl vref vbn VDD 0 tia_pair
+Xdut inp fbp inn fbn pdbias outp outn vctl vref vbn VDD 0 0 0 0 0 0 0 tia_pair
 
 * next stage, main output on its inn
 Vddl VDDL 0 {vdd} ac 0
