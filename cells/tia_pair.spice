@@ -28,79 +28,87 @@ XMT tail vbn VSS VSS sky130_fd_pr__nfet_01v8 W=15 L=0.5 nf=3 ad=2.9 as=2.9 pd=21
 * trim banks, one on each input, both to cref
 * trim5 puts the units on inp (the photodiode is short of the dummy's MIM),
 * else on inn; trim4 to trim0 switch in 16, 8, 4, 2 and 1 units.
-XBANKP inp cref gp0 gp1 gp2 gp3 gp4 trim_bank
-XBANKN inn cref gn0 gn1 gn2 gn3 gn4 trim_bank
+XBANKP inp cref gp0 gp1 gp2 gp3 gp4 vddf trim_bank
+XBANKN inn cref gn0 gn1 gn2 gn3 gn4 vddf trim_bank
 
-* bank decoder on the filtered supply
+* bank decoder between the filtered levels
 XSEL seln trim5 vddf VSS trim_inverter
-XDP0 gp0 trim0 trim5 vddf VSS trim_nand
-XDP1 gp1 trim1 trim5 vddf VSS trim_nand
-XDP2 gp2 trim2 trim5 vddf VSS trim_nand
-XDP3 gp3 trim3 trim5 vddf VSS trim_nand
-XDP4 gp4 trim4 trim5 vddf VSS trim_nand
-XDN0 gn0 trim0 seln vddf VSS trim_nand
-XDN1 gn1 trim1 seln vddf VSS trim_nand
-XDN2 gn2 trim2 seln vddf VSS trim_nand
-XDN3 gn3 trim3 seln vddf VSS trim_nand
-XDN4 gn4 trim4 seln vddf VSS trim_nand
+XDP0 gp0 trim0 trim5 vddf vlow VSS trim_nand
+XDP1 gp1 trim1 trim5 vddf vlow VSS trim_nand
+XDP2 gp2 trim2 trim5 vddf vlow VSS trim_nand
+XDP3 gp3 trim3 trim5 vddf vlow VSS trim_nand
+XDP4 gp4 trim4 trim5 vddf vlow VSS trim_nand
+XDN0 gn0 trim0 seln vddf vlow VSS trim_nand
+XDN1 gn1 trim1 seln vddf vlow VSS trim_nand
+XDN2 gn2 trim2 seln vddf vlow VSS trim_nand
+XDN3 gn3 trim3 seln vddf vlow VSS trim_nand
+XDN4 gn4 trim4 seln vddf vlow VSS trim_nand
 
-* An off switch's bottom plate floats, so ripple on its gate reaches the input
-* through the gate overlap and the unit. The decoder therefore runs from VDD
-* filtered to about 3 MHz; its gates draw no current.
+* Both levels of the switch gates, and the banks' n-well, sit on nodes that
+* follow cref above a few MHz, so that neither ground nor supply moving
+* reaches an input through a switch's gate or drain: the high level is VDD
+* filtered onto cref (3 MHz), the low level VSS filtered onto cref (10 MHz).
+* No DC flows in either filter; the gates draw none.
 XRF1 VDD vddf1 VSS sky130_fd_pr__res_high_po W=0.35 L=17 $ six stripes, 100 kOhm in all
 XRF2 vddf1 vddf2 VSS sky130_fd_pr__res_high_po W=0.35 L=17
 XRF3 vddf2 vddf3 VSS sky130_fd_pr__res_high_po W=0.35 L=17
 XRF4 vddf3 vddf4 VSS sky130_fd_pr__res_high_po W=0.35 L=17
 XRF5 vddf4 vddf5 VSS sky130_fd_pr__res_high_po W=0.35 L=17
 XRF6 vddf5 vddf VSS sky130_fd_pr__res_high_po W=0.35 L=17
-XCF vddf VSS sky130_fd_pr__cap_mim_m3_1 W=15 L=15 $ 0.47 pF, with the off gates the filter pole
+XCF vddf cref sky130_fd_pr__cap_mim_m3_1 W=15 L=15 $ 0.47 pF, with the off gates and the n-well a 3 MHz pole
+XRL VSS vlow VSS sky130_fd_pr__res_high_po W=0.35 L=17 $ 17 kOhm, one stripe
+XCL vlow cref sky130_fd_pr__cap_mim_m3_1 W=20 L=20 $ 0.83 pF, 10 MHz with XRL and above the 16 on gates of one bit
 .ends tia_pair
 
 * One side's bank: 31 units weighted by count
-.subckt trim_bank top cref g0 g1 g2 g3 g4
-XU0 top cref g0 trim_unit
-XU1A top cref g1 trim_unit
-XU1B top cref g1 trim_unit
-XU2A top cref g2 trim_unit
-XU2B top cref g2 trim_unit
-XU2C top cref g2 trim_unit
-XU2D top cref g2 trim_unit
-XU3A top cref g3 trim_unit
-XU3B top cref g3 trim_unit
-XU3C top cref g3 trim_unit
-XU3D top cref g3 trim_unit
-XU3E top cref g3 trim_unit
-XU3F top cref g3 trim_unit
-XU3G top cref g3 trim_unit
-XU3H top cref g3 trim_unit
-XU4A top cref g4 trim_unit
-XU4B top cref g4 trim_unit
-XU4C top cref g4 trim_unit
-XU4D top cref g4 trim_unit
-XU4E top cref g4 trim_unit
-XU4F top cref g4 trim_unit
-XU4G top cref g4 trim_unit
-XU4H top cref g4 trim_unit
-XU4I top cref g4 trim_unit
-XU4J top cref g4 trim_unit
-XU4K top cref g4 trim_unit
-XU4L top cref g4 trim_unit
-XU4M top cref g4 trim_unit
-XU4N top cref g4 trim_unit
-XU4O top cref g4 trim_unit
-XU4P top cref g4 trim_unit
+.subckt trim_bank top cref g0 g1 g2 g3 g4 well
+XU0 top cref g0 well trim_unit
+XU1A top cref g1 well trim_unit
+XU1B top cref g1 well trim_unit
+XU2A top cref g2 well trim_unit
+XU2B top cref g2 well trim_unit
+XU2C top cref g2 well trim_unit
+XU2D top cref g2 well trim_unit
+XU3A top cref g3 well trim_unit
+XU3B top cref g3 well trim_unit
+XU3C top cref g3 well trim_unit
+XU3D top cref g3 well trim_unit
+XU3E top cref g3 well trim_unit
+XU3F top cref g3 well trim_unit
+XU3G top cref g3 well trim_unit
+XU3H top cref g3 well trim_unit
+XU4A top cref g4 well trim_unit
+XU4B top cref g4 well trim_unit
+XU4C top cref g4 well trim_unit
+XU4D top cref g4 well trim_unit
+XU4E top cref g4 well trim_unit
+XU4F top cref g4 well trim_unit
+XU4G top cref g4 well trim_unit
+XU4H top cref g4 well trim_unit
+XU4I top cref g4 well trim_unit
+XU4J top cref g4 well trim_unit
+XU4K top cref g4 well trim_unit
+XU4L top cref g4 well trim_unit
+XU4M top cref g4 well trim_unit
+XU4N top cref g4 well trim_unit
+XU4O top cref g4 well trim_unit
+XU4P top cref g4 well trim_unit
 .ends trim_bank
 
-* One unit: top plate on the input, bottom plate switched to cref
-.subckt trim_unit top cref gate
-XC top bottom sky130_fd_pr__cap_mim_m3_1 W=1.8 L=1.8 $ 6.0 fF at cap low, 9.8 fF at cap high: 31 steps span 100 fF at cap low with the switch's drain, one step is 5.7 fF at cap high
-XS bottom gate cref cref sky130_fd_pr__pfet_01v8 W=14 L=0.15 nf=2 ad=2.03 as=4.06 pd=7.58 ps=15.16 $ 0.8 kOhm at ss, -40 C and cref = 1.5 V; drain shared by the fingers, 3.7 fF off
+* One unit: top plate on the input, bottom plate switched to cref. The
+* switch's n-well sits on the filtered supply, above cref: an off switch's
+* floating drain then leaks up from the well and settles a little above cref
+* at every temperature. Left at cref, it settles within microvolts of it on
+* either side, where the kit's model steps the off capacitance by 0.34 fF.
+.subckt trim_unit top cref gate well
+XC top bottom sky130_fd_pr__cap_mim_m3_1 W=1.8 L=1.8 $ with the off switch's drain, one step is 3.3 fF at cap low (31 span 101 fF) and 5.7 fF at cap high
+XS bottom gate cref well sky130_fd_pr__pfet_01v8 W=14 L=0.15 nf=2 ad=2.03 as=4.06 pd=7.58 ps=15.16 $ 1.3 kOhm at ss, -40 C and cref = 1.2 V (0.4 kOhm at 1.5 V), 0.12 of the unit's reactance at 1 GHz; drain shared by the fingers, 3.7 fF off
 .ends trim_unit
 
 * Decoder gates, sized for a firm low on the switch gates
-.subckt trim_nand out a b vdd VSS
+.subckt trim_nand out a b vdd low VSS
 XNA out a mid VSS sky130_fd_pr__nfet_01v8 W=2 L=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ holds up to 16 switch gates at VSS
-XNB mid b VSS VSS sky130_fd_pr__nfet_01v8 W=2 L=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XNB mid b low VSS sky130_fd_pr__nfet_01v8 W=2 L=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XPA out a vdd vdd sky130_fd_pr__pfet_01v8 W=1 L=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XPB out b vdd vdd sky130_fd_pr__pfet_01v8 W=1 L=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 .ends trim_nand
