@@ -1,7 +1,7 @@
 * Photodiode, next stage and IBIAS load
 
-* photodiode capacitance to its clean bias, at the top of PDREF's range
-Vpd pdbias 0 {vdd}
+* photodiode capacitance to its clean bias, at the top of PDREF's range (VDD - 0.3 V)
+Vpd pdbias 0 {vdd - 0.3}
 Cpd IN pdbias 0.3p
 
 * next stage on its own supply

@@ -13,7 +13,7 @@ Vref vref 0 {1.15 + 0}
 Vctl vctl vref dc 0
 
 * photodiode on the main input
-Vpd pdbias 0 {vdd}
+Vpd pdbias 0 {vdd - 0.3}
 Cpd inp pdbias 0.3p
 Iin 0 inp dc 0 ac 0
 Iinn 0 inn dc 0 ac 0
