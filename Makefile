@@ -1,13 +1,22 @@
 # gustia optical-receiver front end
 
-PYTHON ?= python3
+# Python environment of the project, made from requirements.txt; signoff's
+# command benches find its python3 first on PATH.
+VENV := build/venv
+PYTHON := $(VENV)/bin/python
+export PATH := $(abspath $(VENV))/bin:$(PATH)
 CONFIG := signoff/gustia.toml
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 CORNER ?= tt
 
 .PHONY: all layout model plots check test signoff readme eye blocks bench mismatch opcheck crossings clean
 
-all: build/prbs/prbs7.spice layout build/model/Vgustia_model
+all: $(VENV)/ready build/prbs/prbs7.spice layout build/model/Vgustia_model
+
+$(VENV)/ready: requirements.txt
+	python3 -m venv $(VENV)
+	$(PYTHON) -m pip install --quiet --disable-pip-version-check -r requirements.txt
+	touch $@
 
 # real-number model of the front end, built by Verilator
 MODEL_SOURCES := $(wildcard model/*.sv)
@@ -24,13 +33,13 @@ model: all
 # the drawn TIA pair core, and its picture in doc/
 layout: build/gds/tia_pair.gds
 
-build/gds/tia_pair.gds: layout/tia_pair.py
+build/gds/tia_pair.gds: layout/tia_pair.py | $(VENV)/ready
 	$(PYTHON) layout/tia_pair.py
 
-doc/tia_pair_layout.png: build/gds/tia_pair.gds doc/tia_pair_layout.py
+doc/tia_pair_layout.png: build/gds/tia_pair.gds doc/tia_pair_layout.py | $(VENV)/ready
 	$(PYTHON) doc/tia_pair_layout.py
 
-build/prbs/prbs7.spice: gustia/prbs.py
+build/prbs/prbs7.spice: gustia/prbs.py | $(VENV)/ready
 	$(PYTHON) -m gustia.prbs --out $@
 
 # the project's test command: the tests, then a whole sign-off of every configuration

@@ -2,10 +2,11 @@ Front end transimpedance and bandwidth
 
 .include cells/frontend.spice
 .include benches/fixture.spice
+.include benches/trim_code.spice
 
 Vdd VDD 0 {vdd}
 Ipd pdbias IN dc 0 ac 1
-Xdut IN pdbias OUTP OUTN IBIAS VDD 0 0 0 0 0 0 0 frontend
+Xdut IN pdbias OUTP OUTN IBIAS VDD 0 TRIM0 TRIM1 TRIM2 TRIM3 TRIM4 TRIM5 frontend
 
 .control
 set num_threads=1
