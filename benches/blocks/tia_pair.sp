@@ -12,9 +12,11 @@ XMref vbn vbn 0 0 sky130_fd_pr__nfet_01v8 W=5 L=0.5 nf=1 ad=1.45 as=1.45 pd=10.5
 Vref vref 0 {1.15 + 0}
 Vctl vctl vref dc 0
 
-* photodiode on the main input
+* photodiode on the main input, drawn as the dummy's MIM so that both inputs
+* carry equal capacitors at every corner; Ccal is the trim's yardstick
 Vpd pdbias 0 {vdd - 0.3}
-Cpd inp pdbias 0.3p
+XCpd inp pdbias sky130_fd_pr__cap_mim_m3_1 W=12.1 L=12.1
+Ccal inp pdbias 1e-18
 Iin 0 inp dc 0 ac 0
 Iinn 0 inn dc 0 ac 0
 
@@ -24,7 +26,15 @@ Itp 0 inp dc 0 ac 0
 Vtn inn fbn dc 0 ac 0
 Itn 0 inn dc 0 ac 0
 
-Xdut inp fbp inn fbn pdbias outp outn vctl vref vbn VDD 0 0 0 0 0 0 0 tia_pair
+* trim code 0
+Vt0 t0 0 dc 0
+Vt1 t1 0 dc 0
+Vt2 t2 0 dc 0
+Vt3 t3 0 dc 0
+Vt4 t4 0 dc 0
+Vt5 t5 0 dc 0
+
+Xdut inp fbp inn fbn pdbias outp outn vctl vref vbn VDD 0 t0 t1 t2 t3 t4 t5 tia_pair
 
 * next stage, main output on its inn
 Vddl VDDL 0 {vdd} ac 0
@@ -41,6 +51,8 @@ meas tran outp_v find v(outp) at=20n
 meas tran outn_v find v(outn) at=20n
 meas tran inp_v find v(inp) at=20n
 meas tran tail_v find v(xdut.tail) at=20n
+let vdd_level = v(vdd)[0]
+set level = "$&vdd_level"
 let idd_tia_ua = -idd_pair / 2 * 1e6
 let rd_drop_v = v(vdd)[0] - outp_v
 echo "idd_tia_ua = $&idd_tia_ua"
@@ -82,15 +94,6 @@ meas ac bw_hz when tz=tz_3db fall=1
 let tia_bw_mhz = bw_hz / 1e6
 echo "tia_bw_mhz = $&tia_bw_mhz"
 alter @iin[acmag] = 0
-
-* measure the dummy's transimpedance the same way
-alter @iinn[acmag] = 1
-ac dec 100 1meg 20g
-let tz_dummy = abs(v(outp) - v(outn))
-meas ac tz_dummy_10m find tz_dummy at=10meg
-let tz_match_pct = 100 * abs($tz_text - tz_dummy_10m) / $tz_text
-echo "tz_match_pct = $&tz_match_pct"
-alter @iinn[acmag] = 0
 
 * inject voltage into the main loop
 alter @vtp[acmag] = 1
@@ -143,19 +146,79 @@ meas ac dummy_unity_phase find tphase at=$&dummy_unity_hz
 let dummy_pm_deg = 180 + dummy_unity_phase
 echo "dummy_pm_deg = $&dummy_pm_deg"
 
-* ripple the supplies
+* ripple the supplies; with equal capacitors the difference is the core's own
 alter @vdd[acmag] = 1
 alter @vddl[acmag] = 1
-ac dec 20 1k 100meg
+ac dec 20 1k 1g
 let supply_diff = abs(v(outp) - v(outn))
 meas ac supply_1m find supply_diff at=1meg
 meas ac supply_worst max supply_diff from=1k to=100meg
+meas ac supply_worst_1g max supply_diff from=1k to=1g
 let supply_gain_db = db(supply_1m)
 let supply_worst_db = db(supply_worst)
+let supply_diff_1g_db = db(supply_worst_1g)
 echo "supply_gain_db = $&supply_gain_db"
 echo "supply_worst_db = $&supply_worst_db"
+echo "supply_diff_1g_db = $&supply_diff_1g_db"
 alter @vdd[acmag] = 0
 alter @vddl[acmag] = 0
+
+* move cref and read the difference current at 10 MHz, where the TIAs are flat
+alter @vpd[acmag] = 1
+ac lin 1 10meg 10meg
+let response = imag(v(outp) - v(outn))
+set base = "$&response"
+
+* calibrate with 10 fF more on the main input
+alter @ccal[capacitance] = 10f
+ac lin 1 10meg 10meg
+let response = imag(v(outp) - v(outn))
+set calibrated = "$&response"
+alter @ccal[capacitance] = 1e-18
+
+* one unit, then all 31, on the main input
+alter @vt5[dc] = $level
+alter @vt0[dc] = $level
+ac lin 1 10meg 10meg
+let response = imag(v(outp) - v(outn))
+set main_one = "$&response"
+alter @vt1[dc] = $level
+alter @vt2[dc] = $level
+alter @vt3[dc] = $level
+alter @vt4[dc] = $level
+ac lin 1 10meg 10meg
+let response = imag(v(outp) - v(outn))
+set main_all = "$&response"
+
+* all 31, then one unit, on the dummy's input
+alter @vt5[dc] = 0
+ac lin 1 10meg 10meg
+let response = imag(v(outp) - v(outn))
+set dummy_all = "$&response"
+alter @vt1[dc] = 0
+alter @vt2[dc] = 0
+alter @vt3[dc] = 0
+alter @vt4[dc] = 0
+ac lin 1 10meg 10meg
+let response = imag(v(outp) - v(outn))
+set dummy_one = "$&response"
+alter @vt0[dc] = 0
+alter @vpd[acmag] = 0
+
+* scale by the calibration
+let per_ff = ($calibrated - $base) / 10
+let step_main = ($main_one - $base) / per_ff
+let step_dummy = ($base - $dummy_one) / per_ff
+let range_main = ($main_all - $base) / per_ff
+let range_dummy = ($base - $dummy_all) / per_ff
+let trim_step_ff = (step_main + step_dummy + abs(step_main - step_dummy)) / 2
+let trim_range_ff = (range_main + range_dummy - abs(range_main - range_dummy)) / 2
+echo "trim_step_main_ff = $&step_main"
+echo "trim_step_dummy_ff = $&step_dummy"
+echo "trim_range_main_ff = $&range_main"
+echo "trim_range_dummy_ff = $&range_dummy"
+echo "trim_step_ff = $&trim_step_ff"
+echo "trim_range_ff = $&trim_range_ff"
 
 * refer output noise to the input
 alter @iin[acmag] = 1
