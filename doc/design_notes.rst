@@ -178,3 +178,53 @@ Noise band short of 500 MHz
    point under its stop, so input_noise integrated 2 % less band than it names (118.8 nA at tt, found while
    the noise budget plot was made). The sweep now stops at 502 MHz and ends on 501.2 MHz, and the noise bench
    gives 120.3 nA at tt (``signoff sim signoff/gustia.toml noise --corner tt``).
+
+Trimmed dummy
+-------------
+
+Off capacitance that stepped with the sign of a microvolt
+   With each switch's n-well on cref, as first planned, a code found at 27 C missed at 85 C: at slow_hot
+   with 0.3 pF and PDREF at 1.41 V, code 7 gave -26.7 dB of ground gain to 100 MHz where PDREF at 1.2 V
+   gave -39.9 dB, and stepping PDREF by 30 mV moved the figure by 6 dB either way (``signoff sim
+   signoff/gustia.toml trim --corner slow_hot --schematic --at cpd=300f``, then the same deck by hand).
+   An off unit's floating drain settles within microvolts of cref, on either side, and the kit's pfet
+   model steps the off capacitance where its drain-source voltage changes sign: a unit driven through
+   1 kH to hold its drain 10 uV below or above cref reads 3.80 or 3.46 fF at ss and 85 C, with the same
+   step for equal drain and source areas. The n-well now sits on vddf, above cref, so the drain leaks up
+   and settles 0.1 V to 0.6 V above cref at every temperature. The off unit then reads 3.66, 3.63 and
+   3.53 fF at -40, 27 and 85 C, and the slow_hot case above gives -50.2 dB at both ends of PDREF.
+
+Hand runs that disagreed with the bench
+   The deck above, run by hand, gave -40.7 dB where the bench gave -26.7 dB, which first looked like a
+   run-history effect. The hand run lacked the .spiceinit that signoff writes (``ngbehavior=hsa`` among
+   others). Hand runs of a bench's deck now set ``SPICE_USERINIT_DIR`` to that run's ``spice`` folder.
+
+Trimmed ground gain above 100 MHz
+   With the n-well on vddf and vddf filtered to VSS, each off unit's drain junction sat on a node that
+   follows the chip's ground, and each on unit's gate on VSS. The trimmed ground gain from 100 MHz to
+   1 GHz was -13.9 dB at fast_cold with 0.345 pF (code -17) and -15.2 dB at slow_hot with 0.255 pF (code
+   11), against -20 dB (trim bench at the five corners, schematic). It grew with the number of units
+   switched in. Three attempts are recorded, each a trim run at the corners named:
+
+   1. The gates' low level from VSS filtered onto cref (vlow, 17 kOhm and 0.83 pF), n-well still on vddf
+      filtered to VSS: -13.9 dB at slow_hot with 0.255 pF and -14.4 dB at fast_hot with 0.345 pF
+      (slow_hot, fast_hot, tt). No better, so the gates were not the main path.
+   2. vddf's filter capacitor from VSS to cref, so that the n-well and the off gates follow cref, with
+      vlow kept: met at every corner but slow_cold, where it gave -14.5 dB with 0.255 pF and -19.2 dB with
+      0.3 pF (five corners). This is the design now.
+   3. Wider switches for less on-resistance: W = 20 um gave -16.6 dB at slow_cold with 0.255 pF, W = 28 um
+      gave -18.4 dB but ran out of range at fast_cold with 0.345 pF (code -31); W = 7 um was worse
+      (slow_cold, fast_cold, and slow_hot, fast_hot, tt for W = 7 um).
+
+   The case that fails is PDREF at 1.2 V with 25 uA average, where the switch's on-resistance at ss and
+   -40 C is 1.3 kOhm (0.4 kOhm with PDREF at 1.5 V), raised by the n-well's body bias, and 15 units are
+   switched in on the main input. With the 1.7 um units the trim bench gives -15.0 dB (0.255 pF) and
+   -19.6 dB (0.3 pF) at slow_cold and meets -20 dB everywhere else, so trimmed_ground_gain_1g stays in
+   signoff/pending with its best figure.
+
+Trim step above 6 fF at cap high
+   With 1.8 um units, the tia_pair block bench counted 6.5 fF a unit at slow_cold (cap high) against its
+   10 fF yardstick on the main input, where the unit driven alone had read 5.67 fF; the difference was not
+   traced further. The range at cap low was 114 fF. Units of 1.65, 1.7 and 1.75 um gave 5.3, 5.7 and
+   6.1 fF at slow_cold and 90, 98 and 106 fF at fast_hot (``signoff sim signoff/gustia.toml tia_pair_tt
+   --corner slow_cold,fast_hot --schematic``), so the units are now 1.7 um.
