@@ -212,9 +212,9 @@ Trimmed ground gain above 100 MHz
    2. vddf's filter capacitor from VSS to cref, so that the n-well and the off gates follow cref, with
       vlow kept: met at every corner but slow_cold, where it gave -14.5 dB with 0.255 pF and -19.2 dB with
       0.3 pF (five corners). This is the design now.
-   3. Wider switches for less on-resistance: W = 20 um gave -16.6 dB at slow_cold with 0.255 pF, W = 28 um
-      gave -18.4 dB but ran out of range at fast_cold with 0.345 pF (code -31); W = 7 um was worse
-      (slow_cold, fast_cold, and slow_hot, fast_hot, tt for W = 7 um).
+   3. Other switch widths on the design of attempt 2: W = 20 um gave -16.6 dB at slow_cold with 0.255 pF,
+      W = 28 um gave -18.4 dB but ran out of range at fast_cold with 0.345 pF (code -31), and W = 7 um gave
+      -10.5 dB (slow_cold and fast_cold).
 
    The case that fails is PDREF at 1.2 V with 25 uA average, where the switch's on-resistance at ss and
    -40 C is 1.3 kOhm (0.4 kOhm with PDREF at 1.5 V), raised by the n-well's body bias, and 15 units are
