@@ -9,7 +9,7 @@ CONFIG := signoff/gustia.toml
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 CORNER ?= tt
 
-.PHONY: all layout model plots check test signoff readme eye blocks bench mismatch opcheck crossings clean
+.PHONY: all layout model plots pad-trim check test signoff readme eye blocks bench mismatch opcheck crossings clean
 
 all: $(VENV)/ready build/prbs/prbs7.spice layout build/model/Vgustia_model
 
@@ -97,12 +97,19 @@ plots: all
 	signoff sim $(CONFIG) noise --corner tt --schematic --out build/plots/noise
 	signoff sim $(CONFIG) pad --corner slow_hot --out build/plots/pad
 	signoff sim $(CONFIG) model --corner tt --out build/plots/model
+	signoff sim $(CONFIG) trim --samples 0 --corner tt,slow_hot --at cpd=255f -j 2 --out build/plots/trim
 	$(PYTHON) -m doc.plots.transimpedance --dir build/plots/ac/spec/ac --out doc/transimpedance.png
 	$(PYTHON) -m doc.plots.eye --dir build/plots/prbs/spec/prbs/tt --out doc/eye_transistors.png
 	$(PYTHON) -m doc.plots.model_eye --dir build/plots/model/spec/model/tt --out doc/eye_model.png
 	$(PYTHON) -m doc.plots.rejection --dir build/plots/psrr/spec/psrr --out doc/rejection.png
 	$(PYTHON) -m doc.plots.noise --dir build/plots/noise/spec/noise/tt --out doc/noise.png
 	$(PYTHON) -m doc.plots.pad --dir build/plots/pad/spec/pad/slow_hot --out doc/pad_capacitance.png
+	$(PYTHON) -m doc.plots.trim --dir build/plots/trim/spec/trim --out doc/trim.png
+
+# trimmed rejection with an integrator's pad on IN, for the datasheet: 150 fF to VSS, then 60 fF over a shield on PDREF
+pad-trim: all
+	signoff sim $(CONFIG) trim --samples 0 --corner tt,slow_hot --at cpd=300f --at cpad=150f -j 2 --out build/pad_trim/vss
+	signoff sim $(CONFIG) trim --samples 0 --corner tt,slow_hot --at cpd=255f,300f --at cshield=60f -j 4 --out build/pad_trim/shield
 
 # 300 fixed seeds of offset and supply rejection at tt, recorded in doc/mismatch.md
 MISMATCH_SAMPLES := 300

@@ -17,6 +17,7 @@ PDREF_LOW = 1.2
 PDREF_BELOW_VDD = 0.3
 SIGN_FREQUENCY = "10meg"
 AVERAGES = (0.0, 25.2e-6)
+CONDITIONS = ("dark", "25uA")
 FIGURES = ("ground_gain_db", "ground_gain_1g_db", "supply_gain_db", "supply_gain_1g_db")
 
 HEAD = """\
@@ -122,24 +123,28 @@ alter @vdd[dc] = {vdd}
 alter @vnext[dc] = {vdd}
 alter @vpd[dc] = {pdref}
 set level = {vdd}
-{apply}foreach average {averages}
-  alter @ipd[dc] = $average
-  alter @vgnd[acmag] = 1
-  ac dec 50 1k 1g
-  let ground = db(v(outp) - v(outn))
-  meas ac ground_low max ground from=1k to=100meg
-  meas ac ground_high max ground from=100meg to=1g
-  set g1 = "$&ground_low"
-  set g2 = "$&ground_high"
-  alter @vgnd[acmag] = 0
-  alter @vdd[acmag] = 1
-  ac dec 50 1k 1g
-  let supply = db(v(outp) - v(outn))
-  meas ac supply_low max supply from=1k to=100meg
-  meas ac supply_high max supply from=100meg to=1g
-  alter @vdd[acmag] = 0
-  echo "trim_result: {end} $average $code $g1 $g2 $&supply_low $&supply_high"
-end
+{apply}"""
+
+# Both gains over 1 kHz to 1 GHz at one photocurrent, with the curves kept for the datasheet.
+GAINS = """\
+alter @ipd[dc] = {average}
+alter @vgnd[acmag] = 1
+ac dec 50 1k 1g
+let ground = db(v(outp) - v(outn))
+meas ac ground_low max ground from=1k to=100meg
+meas ac ground_high max ground from=100meg to=1g
+set g1 = "$&ground_low"
+set g2 = "$&ground_high"
+wrdata {stem}_ground.data ground
+alter @vgnd[acmag] = 0
+alter @vdd[acmag] = 1
+ac dec 50 1k 1g
+let supply = db(v(outp) - v(outn))
+meas ac supply_low max supply from=1k to=100meg
+meas ac supply_high max supply from=100meg to=1g
+wrdata {stem}_supply.data supply
+alter @vdd[acmag] = 0
+echo "{tag}: {end} {average:g} $code $g1 $g2 $&supply_low $&supply_high"
 """
 
 
@@ -147,9 +152,13 @@ def indent(text, spaces):
     return "".join(" " * spaces + line + "\n" for line in text.splitlines())
 
 
-def deck(header, netlist, root, cpd, vdd, temp):
+def deck(header, netlist, root, cpd, vdd, temp, cpad=None, cshield=None):
     """The search and the measurement at both ends of PDREF's range, as one ngspice deck."""
     trim_sources = "\n".join(TRIM_SOURCE.format(bit=bit) for bit in range(6))
+    if cpad:
+        trim_sources += f"\n* the integrator's pad and its ESD on IN, to the chip's ground\nCpad IN vssc {cpad}"
+    if cshield:
+        trim_sources += f"\n* a pad on IN over a shield tied to PDREF\nCshield IN pdbias {cshield}"
     text = HEAD.format(header=header, netlist=netlist, root=root, cpd=cpd, trim_sources=trim_sources)
     for end, search_pdref, pdref in (("low", PDREF_LOW, PDREF_LOW),
                                      ("high", BRING_UP_VDD - PDREF_BELOW_VDD, vdd - PDREF_BELOW_VDD)):
@@ -161,16 +170,21 @@ def deck(header, netlist, root, cpd, vdd, temp):
             residue_low=residue["r_low"], residue_high=residue["r_high"],
             residue_middle=indent(residue["r_middle"], 4),
             worst_lo=indent(worst["g_lo"], 2), worst_hi=indent(worst["g_hi"], 2))
-        text += MEASURE.format(temp=temp, vdd=vdd, pdref=pdref, apply=APPLY, end=end,
-                               averages=" ".join(f"{a:g}" for a in AVERAGES))
+        text += MEASURE.format(temp=temp, vdd=vdd, pdref=pdref, apply=APPLY)
+        for average, condition in zip(AVERAGES, CONDITIONS):
+            text += GAINS.format(average=average, end=end, tag="trim_result", stem=f"trimmed_{end}_{condition}")
+
+        # the untrimmed front end beside it, dark
+        text += "set code = 0\n" + APPLY
+        text += GAINS.format(average=AVERAGES[0], end=end, tag="trim_untrimmed", stem=f"untrimmed_{end}_dark")
     return text + ".endc\n.end\n"
 
 
 def parse(output):
     """{(end, average): (code, four figures)} from the deck's trim_result lines, with every case present."""
-    results = {}
+    results, untrimmed = {}, {}
     for line in output.splitlines():
-        if not line.startswith("trim_result:"):
+        if not line.startswith(("trim_result:", "trim_untrimmed:")):
             continue
         fields = line.split()
         if len(fields) != 8:
@@ -182,17 +196,24 @@ def parse(output):
         code = values[1]
         if code != round(code) or abs(code) > LARGEST:
             raise MeasureError(f"code {code:g} is not a trim code")
-        results[(fields[1], values[0])] = (int(round(code)), values[2:])
+        target = results if fields[0] == "trim_result:" else untrimmed
+        target[(fields[1], values[0])] = (int(round(code)), values[2:])
     expected = {(end, average) for end in ("low", "high") for average in AVERAGES}
     missing = expected - set(results)
     if missing:
         raise MeasureError("no result for " + ", ".join(f"PDREF {end} at {average:g} A" for end, average in sorted(missing)))
-    return results
+    missing = {(end, AVERAGES[0]) for end in ("low", "high")} - set(untrimmed)
+    if missing:
+        raise MeasureError("no untrimmed result for " + ", ".join(f"PDREF {end}" for end, _ in sorted(missing)))
+    return results, untrimmed
 
 
-def report(results):
+def report(results, untrimmed):
     """The bench's figures, one line each, as signoff reads them."""
     lines = []
+    for (end, _), (_, figures) in sorted(untrimmed.items()):
+        lines.append(f"trim: PDREF {end}, dark, untrimmed (code 0)")
+        lines += [f"untrimmed_{name} = {value:.6g}" for name, value in zip(FIGURES, figures)]
     for (end, average), (code, figures) in sorted(results.items()):
         lines.append(f"trim: PDREF {end}, {average * 1e6:g} uA, code {code}")
         if average == AVERAGES[0]:
@@ -222,14 +243,16 @@ def main(argv=None):
     arguments = parser.parse_args(argv)
     try:
         environment = {name: os.environ.get(f"SIGNOFF_{name.upper()}") for name in ("header", "netlist", "vdd", "temp", "cpd")}
+        cpad, cshield = (os.environ.get(f"SIGNOFF_{name}") for name in ("CPAD", "CSHIELD"))
         missing = [name for name, value in environment.items() if not value]
         if missing or not arguments.dir:
             raise MeasureError("SIGNOFF_DIR, _HEADER, _NETLIST, _VDD, _TEMP and _CPD must be set; missing: "
                                + ", ".join(missing or ["dir"]))
         text = deck(environment["header"], environment["netlist"], Path.cwd().resolve(), environment["cpd"],
-                    float(environment["vdd"]), float(environment["temp"]))
-        print(f"trim: searching at photodiode {environment['cpd']}", file=sys.stderr)
-        for line in report(parse(run(arguments.dir, text))):
+                    float(environment["vdd"]), float(environment["temp"]), cpad, cshield)
+        print(f"trim: searching at photodiode {environment['cpd']}" + (f", pad {cpad}" if cpad else "")
+              + (f", shielded pad {cshield}" if cshield else ""), file=sys.stderr)
+        for line in report(*parse(run(arguments.dir, text))):
             print(line)
     except MeasureError as error:
         print(f"error: {error}")
