@@ -33,7 +33,7 @@ model: all
 # the drawn TIA pair core, and its picture in doc/
 layout: build/gds/tia_pair.gds
 
-build/gds/tia_pair.gds: layout/tia_pair.py | $(VENV)/ready
+build/gds/tia_pair.gds: layout/tia_pair.py layout/draw.py | $(VENV)/ready
 	$(PYTHON) layout/tia_pair.py
 
 doc/tia_pair_layout.png: build/gds/tia_pair.gds doc/tia_pair_layout.py | $(VENV)/ready

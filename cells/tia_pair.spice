@@ -101,7 +101,7 @@ XU4P top cref g4 well trim_unit
 * at every temperature. Left at cref, it settles within microvolts of it on
 * either side, where the kit's model steps the off capacitance by 0.34 fF.
 .subckt trim_unit top cref gate well
-XC top bottom sky130_fd_pr__cap_mim_m3_1 W=1.7 L=1.7 $ one step is 3.5 fF at cap low (31 span 98 fF) and 5.7 fF at cap high, with the switch's drain
+XC top bottom sky130_fd_pr__cap_mim_m3_1 W=1.73 L=1.73 $ one step is 3.4 fF at cap low (31 span 95 fF) and 5.6 fF at cap high, extracted, with the switch's drain
 XS bottom gate cref well sky130_fd_pr__pfet_01v8 W=14 L=0.15 nf=2 ad=2.03 as=4.06 pd=7.58 ps=15.16 $ 1.3 kOhm at ss, -40 C and cref = 1.2 V (0.4 kOhm at 1.5 V), 0.12 of the unit's reactance at 1 GHz; drain shared by the fingers, 3.7 fF off
 .ends trim_unit
 

@@ -243,7 +243,7 @@ TRIM_MAP = ["04342434", "42434143", "34143424", "4342434D"]  # rows from the swi
 UNIT_PITCH = 0.86
 COLUMN = 4 * UNIT_PITCH
 ROW_PITCH = 3.64
-UNIT_CAP = 1.7
+UNIT_CAP = 1.73
 CAP_INSET = (COLUMN - UNIT_CAP) / 2
 # Column 3 starts under each input's lead, so the lead drops into the array in
 # a column gap, clear of the injection row's ring on the left.
