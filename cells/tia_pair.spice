@@ -4,12 +4,14 @@
 * main TIA
 XM1P outp inp VSS VSS sky130_fd_pr__nfet_01v8 W=60 L=0.15 nf=12 ad=8.7 as=10.15 pd=63.48 ps=74.06 $ W sets V_GS = 0.8 V and gm = 13 mS at 1.15 mA
 XRDP VDD outp VSS sky130_fd_pr__res_high_po W=5.73 L=12.8 $ 800 Ohm drops 0.92 V, A = 7 with the ro of M1
-XRFP outp fbp VSS sky130_fd_pr__res_high_po W=1.41 L=9.9 $ 2.56 kOhm, transimpedance 2.17 kOhm
+XRFPA outp fbp VSS sky130_fd_pr__res_high_po W=0.71 L=9.97 $ two stripes in parallel, 2.56 kOhm, transimpedance 2.17 kOhm; split to sit in common centroid with RFN
+XRFPB outp fbp VSS sky130_fd_pr__res_high_po W=0.71 L=9.97
 
 * dummy TIA, a copy of the main TIA
 XM1N outn inn VSS VSS sky130_fd_pr__nfet_01v8 W=60 L=0.15 nf=12 ad=8.7 as=10.15 pd=63.48 ps=74.06 $ matches XM1P
 XRDN VDD outn VSS sky130_fd_pr__res_high_po W=5.73 L=12.8 $ matches XRDP
-XRFN outn fbn VSS sky130_fd_pr__res_high_po W=1.41 L=9.9 $ matches XRFP
+XRFNA outn fbn VSS sky130_fd_pr__res_high_po W=0.71 L=9.97 $ matches XRFPA
+XRFNB outn fbn VSS sky130_fd_pr__res_high_po W=0.71 L=9.97
 * The dummy's capacitor returns to cref, which the board ties to the
 * photodiode's bias, so that a move of the chip's ground against the board
 * reaches both inputs alike. Top plate on inn, so that the bottom plate's

@@ -117,10 +117,11 @@ pen.rect("m2", gate_x[0], RAIL_VREF[0], gate_x[1], RAIL_VREF[1])
 print(f"tia_pair: injection row, {sum(len(s[2]) for s in segments)} gates in {inj_x2 - inj_x1:.2f} um")
 
 
-# Main resistor array: RD as four parallel stripes a side and RF, on one 2 um
-# pitch between shorted dummies; bottom heads on outp and outn.
-ARRAY = ["d", "RDp", "RDn", "RDn", "RDp", "RFp", "RFn", "RDp", "RDn", "RDn", "RDp", "d"]
-SIZES = {"RD": (1.43, 12.8), "RF": (1.41, 9.9), "d": (1.41, 12.8)}  # RD: 4 x 1.43 = 5.72 um
+# Main resistor array: RD as four parallel stripes a side and RF as two, each
+# side in common centroid, on one 2 um pitch between shorted dummies; bottom
+# heads on outp and outn.
+ARRAY = ["d", "RDp", "RDn", "RDn", "RDp", "RFp", "RFn", "RFn", "RFp", "RDp", "RDn", "RDn", "RDp", "d"]
+SIZES = {"RD": (1.43, 12.8), "RF": (0.71, 9.97), "d": (1.41, 12.8)}  # RD: 4 x 1.43 = 5.72 um, RF: 2 x 0.71 = 1.42 um at L = 9.97 um
 ARRAY_PITCH = 2.0
 ARRAY_Y = 10.70
 RAIL_VDD = (ARRAY_Y + 12.9, ARRAY_Y + 14.8)
@@ -135,7 +136,7 @@ ring_array = pen.resistor_array_layers(-array_x, ARRAY_Y - 2.1, array_x, ARRAY_Y
 
 pen.rect("m2", -array_x, RAIL_OUTP[0], array_x, RAIL_OUTP[1])
 pen.rect("m2", -array_x, RAIL_OUTN[0], array_x, RAIL_OUTN[1])
-pen.rect("m2", -9.8, RAIL_VDD[0], 9.8, RAIL_VDD[1])
+pen.rect("m2", -11.8, RAIL_VDD[0], 11.8, RAIL_VDD[1])
 for name, xc, (bottom, upper) in array:
     if name == "d":
         pen.rect("li", xc - 0.3, ring_array[1], xc + 0.3, bottom[3])
@@ -152,6 +153,13 @@ for name, xc, (bottom, upper) in array:
         xm, span = pen.head_to_metal3(upper, via2_low=False)
         pen.rect("m3", xm - 0.25, span[0], xm + 0.25, ring_array[3] + 1.0)
         pen.label("m3", "fb" + name[-1], xm, ring_array[3] + 0.8)
+
+# join each side's two RF stripes in metal4 over the risers, fbn inside fbp
+for side, y in (("n", ring_array[3] - 0.6), ("p", ring_array[3] + 0.3)):
+    risers = [xc for name, xc, _ in array if name == "RF" + side]
+    pen.rect("m4", min(risers) - 0.25, y, max(risers) + 0.25, y + 0.6)
+    for xc in risers:
+        pen.cuts("via3", xc - 0.1, y + 0.05, xc + 0.1, y + 0.55)
 print(f"tia_pair: resistor array, {len(ARRAY)} stripes")
 
 
