@@ -106,10 +106,11 @@ plots: all
 	$(PYTHON) -m doc.plots.pad --dir build/plots/pad/spec/pad/slow_hot --out doc/pad_capacitance.png
 	$(PYTHON) -m doc.plots.trim --dir build/plots/trim/spec/trim --out doc/trim.png
 
-# trimmed rejection with an integrator's pad on IN, for the datasheet: 150 fF to VSS, then 60 fF over a shield on PDREF
+# trimmed rejection with an integrator's pad on IN, for the datasheet: 150 fF to VSS, then 60 fF over a shield on
+# PDREF. A run exits 1 where the trimmed rows are missed, which the pad to VSS does, so make goes on past it.
 pad-trim: all
-	signoff sim $(CONFIG) trim --samples 0 --corner tt,slow_hot --at cpd=300f --at cpad=150f -j 2 --out build/pad_trim/vss
-	signoff sim $(CONFIG) trim --samples 0 --corner tt,slow_hot --at cpd=255f,300f --at cshield=60f -j 4 --out build/pad_trim/shield
+	-signoff sim $(CONFIG) trim --samples 0 --corner tt,slow_hot --at cpd=300f --at cpad=150f -j 2 --out build/pad_trim/vss
+	-signoff sim $(CONFIG) trim --samples 0 --corner tt,slow_hot --at cpd=255f,300f --at cshield=60f -j 4 --out build/pad_trim/shield
 
 # 300 fixed seeds of offset and supply rejection at tt, recorded in doc/mismatch.md
 MISMATCH_SAMPLES := 300
