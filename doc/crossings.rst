@@ -5,8 +5,8 @@ The locked corners move process, passives, supply and temperature together: slow
 resistors and capacitors at 1.71 V, and fast transistors meet low ones at 1.89 V. The crossing corners pull
 them apart inside the specification's ranges (1.71 to 1.89 V, -40 to 85 C), so that a block which relies on
 one of them tracking another shows up. Each block's own bench runs once at every crossing, and a front-end
-headroom bench reads the saturation margins with the bias block's own currents and vref. CI runs none of
-this.
+headroom bench reads the saturation margins with the bias block's own currents and vref. The trim bench
+finds its code as a bring-up would and holds it at each crossing. CI runs none of this.
 
 Corners
 -------
@@ -88,6 +88,10 @@ which runs ``signoff run benches/crossings.toml -j 2`` and leaves its tables in
      - The four cells wired as in ``cells/frontend.spice``, with vctl held by a source. It reads V_DS over
        V_DSAT dark, at the 50 uA pattern's average (25.2 uA) with the offset nulled, and on a 50.4 uA '1'
        bit with vctl held at that null.
+   * - trim
+     - ``python3 -m gustia.trim``
+     - The four cells wired as in ``cells/frontend.spice``. It finds the trim code at 1.8 V and 27 C and
+       holds it at the corner, for photodiodes of 0.255, 0.3 and 0.345 pF (the trim section below).
 
 The rows are the specification's stability limits and the architecture's budgets that must hold at every
 corner. Where the architecture asks for a device to stay saturated, the row asks for V_DS of at least V_DSAT
@@ -98,7 +102,8 @@ Results
 -------
 
 Every figure below is from one run of ``signoff run benches/crossings.toml -j 2``, which ends in SIGNOFF
-PASS with all 24 rows met. The cells are simulated from their schematics with junction areas. The
+FAIL with 27 of 29 rows met: the TIA pair's bandwidth budget at ff_high_rc_hot and the trimmed ground gain
+from 100 MHz to 1 GHz (see below) are missed. The cells are simulated from their schematics with junction areas. The
 post-amplifier's input pair is W = 96 um (nf = 16), and tia_pair has no estimated wire loads, because its
 core is drawn and extracted in the main configuration. The other cells keep their estimated wire loads. A
 figure with no limit is printed by the same bench and judged by no row.
@@ -106,8 +111,15 @@ figure with no limit is printed by the same bench and judged by no row.
 TIA pair
 ~~~~~~~~
 
-The bench loads the pair with a post-amplifier, so the wider input pair of the post-amplifier and the
-removed wire loads both move these figures.
+The bench loads the pair with a post-amplifier. Its photodiode is a kit MIM like the dummy's, so that both
+inputs carry equal capacitors at every corner, and both trim banks are at code 0 except where the trim's
+step and range are counted against 10 fF more on the main input (10 MHz). Since the previous record the
+bench's photodiode has become this MIM (13 % high with high passives) and the banks' off units add about
+110 fF to each input. With both, the bandwidth at ff_high_rc_hot is 560 MHz (739 MHz before), under the
+architecture's 650 MHz for the pair; the front end's own bandwidth rows are judged on the extracted core in
+the main configuration. At ff with high passives the schematic's trim step is 6.1 to 6.2 fF a unit, above
+the plan's 6 fF at cap high; the extracted core gives 5.64 fF at slow_cold, where tia_pair's trim_step row
+judges it, and was not extracted at the crossings.
 
 .. list-table::
    :header-rows: 1
@@ -127,62 +139,62 @@ removed wire loads both move these figures.
      - fast_hot
    * - Main loop phase margin (deg)
      - ≥ 50
-     - 79.8
-     - 92.2
-     - 82.3
-     - 84.0
-     - 85.2
-     - 89.9
-     - 84.1
      - 81.7
-     - 87.9
-     - 91.8
+     - 92.6
+     - 82.9
+     - 84.6
+     - 86.7
+     - 91.3
+     - 85.3
+     - 83.6
+     - 88.4
+     - 92.2
    * - Dummy loop phase margin (deg)
      - ≥ 50
-     - 80.3
-     - 91.7
      - 81.7
-     - 83.3
-     - 85.7
-     - 90.3
-     - 84.1
-     - 82.3
-     - 87.5
+     - 92.6
+     - 82.9
+     - 84.6
+     - 86.7
      - 91.3
+     - 85.3
+     - 83.6
+     - 88.4
+     - 92.2
    * - Transimpedance at 10 MHz (Ohm)
      - ≥ 1700
-     - 2422
+     - 2384
      - 1812
-     - 1794
-     - 1868
-     - 2434
-     - 2453
-     - 2166
-     - 2519
-     - 1811
+     - 1765
+     - 1838
+     - 2433
+     - 2454
+     - 2148
+     - 2480
+     - 1810
      - 1833
    * - Bandwidth (MHz)
      - ≥ 650
-     - 1040
-     - 921
-     - 1325
-     - 1167
-     - 973
-     - 739
-     - 1065
-     - 911
-     - 1230
-     - 958
+     - 826
+     - 831
+     - 1203
+     - 1061
+     - 746
+     - 560
+     - 892
+     - 717
+     - 1107
+     - 865
    * - Drop across RD (V)
      - ≥ 0.7
-     - 0.786
+     - 0.787
      - 0.893
-     - 0.784
+     - 0.785
      - 0.820
      - 0.884
      - 0.899
      - 0.923
-     - 0.824
+     - 0.826
      - 1.051
      - 1.056
    * - Injection range (uA)
@@ -197,6 +209,42 @@ removed wire loads both move these figures.
      - 43.8
      - 51.1
      - 48.6
+   * - Main minus dummy against VDD to 1 GHz (dB)
+     -
+     - -83.9
+     - -85.5
+     - -87.2
+     - -84.5
+     - -84.1
+     - -83.3
+     - -83.7
+     - -81.6
+     - -87.3
+     - -85.8
+   * - Trim step, one unit (fF)
+     -
+     - 5.94
+     - 3.61
+     - 3.44
+     - 3.47
+     - 6.10
+     - 6.20
+     - 4.65
+     - 6.00
+     - 3.55
+     - 3.61
+   * - Trim range, 31 units (fF)
+     -
+     - 171.3
+     - 102.6
+     - 95.7
+     - 97.3
+     - 177.2
+     - 181.2
+     - 132.8
+     - 173.9
+     - 99.7
+     - 102.6
 
 Post-amplifier
 ~~~~~~~~~~~~~~
@@ -662,6 +710,216 @@ null, and the post-amplifier tail margin is the least of the three conditions be
      - 0.077
      - 0.100
 
+Trimmed dummy
+~~~~~~~~~~~~~
+
+The trim bench finds the code as a bring-up would, at the corner's process and passives with 1.8 V and
+27 C, then holds it at the corner's supply and temperature. Each cell is the worst of four cases: PDREF at
+1.2 V and at VDD - 0.3 V, dark and at 25.2 uA. The table is written by ``python3 -m gustia.crossings_table``
+from the run's ``spec/values.csv``.
+
+.. list-table::
+   :header-rows: 1
+   :stub-columns: 1
+
+   * - Row
+     - Limit
+     - slow_cold
+     - fast_hot_1v71
+     - ss_low_rc_cold
+     - ss_low_rc_hot
+     - ff_high_rc_cold
+     - ff_high_rc_hot
+     - tt
+     - slow_hot
+     - fast_cold
+     - fast_hot
+   * - trimmed_ground_gain (cpd=255f)
+     - ≤ -30
+     - -38.9
+     - -49.7
+     - -45.7
+     - -46.2
+     - -38.8
+     - -46.7
+     - -49.1
+     - -36.8
+     - -48.4
+     - -49.6
+   * - trimmed_ground_gain (cpd=300f)
+     - ≤ -30
+     - -40.6
+     - -47.1
+     - -42.2
+     - -45.7
+     - -37.7
+     - -36.2
+     - -59.3
+     - -39.6
+     - -51.9
+     - -45.7
+   * - trimmed_ground_gain (cpd=345f)
+     - ≤ -30
+     - -47.9
+     - -42.9
+     - -40.4
+     - -39.7
+     - -47.1
+     - -46.2
+     - -50.9
+     - -47.0
+     - -43.9
+     - -41.0
+   * - trimmed_ground_gain_1g (cpd=255f)
+     - ≤ -20
+     - -15.0
+     - -33.5
+     - -28.2
+     - -31.2
+     - -17.4
+     - -28.4
+     - -26.2
+     - -21.9
+     - -27.9
+     - -33.8
+   * - trimmed_ground_gain_1g (cpd=300f)
+     - ≤ -20
+     - -19.5
+     - -33.0
+     - -25.2
+     - -32.6
+     - -19.9
+     - -27.0
+     - -31.9
+     - -25.8
+     - -29.8
+     - -32.5
+   * - trimmed_ground_gain_1g (cpd=345f)
+     - ≤ -20
+     - -26.8
+     - -29.4
+     - -20.0
+     - -25.8
+     - -21.1
+     - -30.6
+     - -33.1
+     - -31.1
+     - -28.5
+     - -28.0
+   * - trimmed_supply_gain (cpd=255f)
+     - ≤ -40
+     - -43.6
+     - -46.7
+     - -42.5
+     - -44.8
+     - -45.1
+     - -47.7
+     - -45.8
+     - -45.9
+     - -45.4
+     - -47.2
+   * - trimmed_supply_gain (cpd=300f)
+     - ≤ -40
+     - -44.0
+     - -46.7
+     - -42.6
+     - -44.9
+     - -45.5
+     - -47.9
+     - -46.1
+     - -46.3
+     - -45.5
+     - -47.2
+   * - trimmed_supply_gain (cpd=345f)
+     - ≤ -40
+     - -44.2
+     - -46.5
+     - -42.6
+     - -44.6
+     - -45.8
+     - -48.1
+     - -46.2
+     - -46.5
+     - -45.3
+     - -46.9
+   * - trimmed_supply_gain_1g (cpd=255f)
+     - ≤ -30
+     - -35.8
+     - -55.1
+     - -48.3
+     - -49.9
+     - -41.6
+     - -46.4
+     - -44.7
+     - -39.8
+     - -50.1
+     - -55.5
+   * - trimmed_supply_gain_1g (cpd=300f)
+     - ≤ -30
+     - -39.9
+     - -53.9
+     - -41.1
+     - -44.5
+     - -40.0
+     - -43.8
+     - -48.9
+     - -43.0
+     - -47.3
+     - -53.9
+   * - trimmed_supply_gain_1g (cpd=345f)
+     - ≤ -30
+     - -45.9
+     - -48.8
+     - -37.2
+     - -42.7
+     - -43.4
+     - -52.5
+     - -47.4
+     - -50.3
+     - -44.2
+     - -47.9
+   * - trim_code_margin (cpd=255f)
+     - ≥ 1
+     - 16.0
+     - 29.0
+     - 29.0
+     - 29.0
+     - 17.0
+     - 17.0
+     - 21.0
+     - 16.0
+     - 29.0
+     - 29.0
+   * - trim_code_margin (cpd=300f)
+     - ≥ 1
+     - 24.0
+     - 20.0
+     - 20.0
+     - 20.0
+     - 24.0
+     - 24.0
+     - 31.0
+     - 24.0
+     - 20.0
+     - 20.0
+   * - trim_code_margin (cpd=345f)
+     - ≥ 1
+     - 30.0
+     - 6.0
+     - 4.0
+     - 4.0
+     - 30.0
+     - 30.0
+     - 21.0
+     - 30.0
+     - 6.0
+     - 6.0
+
+The trimmed ground gain from 100 MHz to 1 GHz is missed where the switches conduct least with a code found
+warm and many units are switched in: at slow_cold and at ff_high_rc_cold, with 0.255 and 0.3 pF.
+ss_low_rc_cold, the case that the review singled out, meets every row. The other trimmed rows hold at every
+crossing.
+
 Post-amplifier tail headroom
 ----------------------------
 
@@ -691,9 +949,7 @@ These rows are met with little to spare:
 - The post-amplifier tail keeps 52 mV over V_DSAT at ss_low_rc_hot and 54 mV at slow_hot, against 50 mV.
 - IBIAS is 14.52 uA at ff_high_rc_cold against the budget's 14 uA, and 27.06 uA at ss_low_rc_hot against
   28 uA.
-- The TIA pair's transimpedance is 1794 Ohm at ss_low_rc_cold against 1700 Ohm.
-- The TIA pair's bandwidth is 739 MHz at ff_high_rc_hot against 650 MHz, where RF and RD are high and the
-  devices are hot.
+- The TIA pair's transimpedance is 1765 Ohm at ss_low_rc_cold against 1700 Ohm.
 - The injection device that carries the current keeps 63 mV above V_DSAT at ff_high_rc_cold, and the pair
   steers 39.3 uA there with the bias block's 14.5 uA against a budget of 35 uA.
 
@@ -722,7 +978,7 @@ The headroom bench was added for these reasons, and its rows judge the chained o
 What was not run
 ----------------
 
-Only the four block benches and the headroom bench were run at the crossings. The front-end benches of the
-locked rows (ac, loop, psrr, offset, noise, power, prbs and startup) and the mismatch samples were not run
-there. No figure here comes from an extracted layout, although tia_pair's core is extracted in the main
+Only the four block benches, the headroom bench and the trim bench were run at the crossings. The other
+front-end benches of the locked rows (ac, loop, psrr, offset, noise, power, prbs and startup) and the
+mismatch samples were not run there. No figure here comes from an extracted layout, although tia_pair's core is extracted in the main
 configuration.
