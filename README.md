@@ -15,6 +15,8 @@ as common mode.
    MIM 0.3 pF+--[ dummy TIA: M1, RD, RF ]--tian---+        |      |
       |      |                                          senp   senn
     PDREF    +--< injection pair <-- vctl <--[ offset loop: RC, OTA, Cint to vref ]
+      |
+   [ trim banks: 31 units on IN, 31 on the dummy's input, to PDREF ] <-- TRIM[5:0]
                    ^ vref, vbn
    [ bias: beta multiplier + start-up ] --> vbn, vref, IBIAS (20 uA sink)
 ```
@@ -30,7 +32,8 @@ IBIAS sink for the next stage.
 | Pin | Direction | Function |
 |---|---|---|
 | IN | input | photodiode anode; photocurrent flows into IN |
-| PDREF | input | return of the dummy's 0.3 pF; tie it on the board to the photodiode's cathode, beside the photodiode, with no series part, and never to VDD or VSS, so that both TIA inputs see the same reference when the chip's ground moves |
+| PDREF | input | return of the dummy's 0.3 pF and of the trim banks; tie it on the board to the photodiode's cathode, beside the photodiode, with no series part, and never to VDD or VSS, so that both TIA inputs see the same reference when the chip's ground moves; 1.2 V to VDD - 0.3 V |
+| TRIM[5:0] | input | static trim code, 1.8 V logic: TRIM5 high adds capacitance on the photodiode's side (IN), low on the dummy's; TRIM4 to TRIM0 switch in 16, 8, 4, 2 and 1 units of 3.4 to 5.6 fF; 0 switches nothing in |
 | OUTP, OUTN | output | differential output, OUTP - OUTN rises with light; drives one post-amplifier-sized stage |
 | IBIAS | output | 20 uA current sink for the next stage |
 | VDD | supply | 1.71 to 1.89 V |
@@ -40,16 +43,20 @@ IBIAS sink for the next stage.
 
 | Cell | File | Contents |
 |---|---|---|
-| tia_pair | cells/tia_pair.spice, layout/tia_pair.py | main and dummy TIAs (nfet_01v8 M1, res_high_po RD and RF), dummy 0.3 pF MIM to PDREF, degenerated injection pair and its tail; drawn |
+| tia_pair | cells/tia_pair.spice, layout/tia_pair.py | main and dummy TIAs (nfet_01v8 M1, res_high_po RD and RF), dummy 0.3 pF MIM to PDREF, degenerated injection pair and its tail, two trim banks of 31 MIM units switched to PDREF by pfets, their decoder and two RC filters; drawn |
 | postamp | cells/postamp.spice | nfet_01v8_lvt differential pair, res_high_po loads, 1 mA tail |
 | offset_loop | cells/offset_loop.spice | res_high_po pre-filter, OTA with a mirrored output stage, 12.7 pF Cint from vctl to vref |
 | bias | cells/bias.spice | weak-inversion beta multiplier, start-up, RC-filtered vbn and vref, IBIAS sink |
 | frontend | cells/frontend.spice | top level; straps the TIA loops and the OTA output to vctl |
 
 The core, tia_pair, is drawn by `layout/tia_pair.py` with klayout.db into `build/gds/tia_pair.gds` (`make
-layout`), 44.3 um by 49.0 um. The main and dummy M1 fingers are interleaved in one common-centroid row with
-shorted end fingers, RD and RF of both sides share one resistor array with dummy stripes at its ends, the
-injection pair is interleaved, and inp and inn leave the core as mirror images. Every row of the front end is
+layout`), 75.0 um by 101.3 um, from the shapes of `layout/draw.py`. The main and dummy M1 fingers are
+interleaved in one common-centroid row with shorted end fingers, RD and RF of both sides share one resistor
+array in common centroid with dummy stripes at its ends, the injection pair is interleaved, and inp and inn
+leave the core as mirror images. The two trim banks are mirror images about the pair's axis, each unit beside
+the mirrored place of its twin, so both inputs see the same wiring; the decoder and the filters sit below the
+banks, away from the inputs. The centroids bench reads the drawing and holds each matched group's main and
+dummy centroids within 0.1 um. Every row of the front end is
 simulated with this core as extracted (capacitance only) and the other blocks as schematics with estimated
 wire loads.
 
@@ -111,7 +118,9 @@ Written by `python3 scripts/readme_table.py` from the spec/table.md of `signoff 
 ## Running it
 
 You need ngspice 45, Magic, netgen, KLayout, Verilator 5, the sky130A PDK under `$PDK_ROOT`, Python 3 with
-numpy, scipy, pytest and the klayout module, and `signoff`, the project's sign-off tool. `signoff` runs every bench at every corner and mismatch sample and holds each figure
+its venv module, and `signoff`, the project's sign-off tool. `make` makes its own Python environment in
+`build/venv` from `requirements.txt` (numpy, scipy, matplotlib, pytest and the klayout module) the first time
+it runs. `signoff` runs every bench at every corner and mismatch sample and holds each figure
 to the specification's limits. Only a run that ends in SIGNOFF PASS is signed off; SIGNOFF OPEN means that
 everything that failed is listed in `signoff/pending`.
 
@@ -129,11 +138,12 @@ One bench at one corner, while designing:
 
 | Bench | Prints |
 |---|---|
-| ac | tz_dbohm at 10 MHz, bw_mhz, low_cutoff_khz, dark and at 25 uA average |
+| ac | tz_dbohm at 10 MHz, bw_mhz, low_cutoff_khz, dark and at 25 uA average; at the trim code that a row sets (`code`, 0 otherwise) |
 | loop | tia_pm_deg (main and dummy), offset_pm_deg, by double injection; only falling unity crossings count |
 | psrr | supply_gain_db (VDD alone) and ground_gain_db (the chip's ground and VDD against the board) from 1 kHz to 100 MHz, vref_ripple_db, vbn_ripple_db, dark and at 25 uA |
 | offset | offset_mv and vctl_ref_mv from the operating point, dark and at 25 uA |
-| noise | noise_na, output noise integrated from 1 kHz to 500 MHz over the transimpedance at 10 MHz |
+| noise | noise_na, output noise integrated from 1 kHz to 500 MHz over the transimpedance at 10 MHz, at the trim code that a row sets |
+| trim | trim_code found as a bring-up would (1.8 V, 27 C), then ground_gain_db and supply_gain_db to 100 MHz, ground_gain_1g_db and supply_gain_1g_db from 100 MHz to 1 GHz, and code_margin, with the code held at the corner, for a photodiode of 0.255, 0.3 or 0.345 pF (`gustia/trim.py`) |
 | power | power_mw, mean supply power of a transient at 25 uA |
 | prbs | eye_pct and mean_mv of PRBS7 at 10 and 50 uA peak to peak (`gustia/eye.py`) |
 | startup | iref_ua, the IBIAS current after 1 us and 1 ms supply ramps |
@@ -168,7 +178,8 @@ Longer runs are make targets outside CI, each recorded in doc/:
 | Target | Runs | Record |
 |---|---|---|
 | `make mismatch` | offset and psrr at tt over 300 fixed seeds | doc/mismatch.md |
-| `make crossings` | the block benches and a headroom bench at the crossing corners (benches/crossings.toml) | doc/crossings.rst |
+| `make crossings` | the block benches, a headroom bench and the trim bench at the crossing corners (benches/crossings.toml) | doc/crossings.rst |
+| `make pad-trim` | the trim bench with a pad on IN: 150 fF to VSS, and 60 fF over a shield tied to PDREF | doc/datasheet.md |
 | `make opcheck` | the operating point against a supply-ramp transient at the five corners | doc/design_notes.rst |
 | `doc/tia_pair_layout.png` | the picture of the drawn core | |
 

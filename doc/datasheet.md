@@ -13,7 +13,8 @@ stage.
 | Pin | Direction | Function |
 |---|---|---|
 | IN | input | photodiode anode; photocurrent flows into IN |
-| PDREF | input | return of the dummy's 0.3 pF MIM; tie it on the board to the photodiode's cathode, beside the photodiode, with no series part, and never to VDD or VSS |
+| PDREF | input | return of the dummy's 0.3 pF MIM and of the trim banks; tie it on the board to the photodiode's cathode, beside the photodiode, with no series part, and never to VDD or VSS |
+| TRIM[5:0] | input | static trim code, 1.8 V logic (see Trim). TRIM5 high puts the units on the photodiode's side (IN), low on the dummy's; TRIM4 to TRIM0 switch in 16, 8, 4, 2 and 1 units; 0 switches nothing in |
 | OUTP, OUTN | output | differential output, rising with light; drives one post-amplifier-sized stage |
 | IBIAS | output | current sink for the next stage, 20 uA at typical |
 | VDD | supply | 1.71 to 1.89 V |
@@ -25,7 +26,8 @@ stage.
 |---|---|---|
 | Supply VDD | 1.71 to 1.89 V | |
 | Temperature | -40 to 85 C | |
-| Photodiode | 0.3 pF, cathode on a clean bias | the benches bias it at 1.8 V |
+| Photodiode | 0.255 to 0.345 pF, cathode on a clean bias | the trim takes up its difference from the dummy's MIM |
+| PDREF, the photodiode's bias | 1.2 V to VDD - 0.3 V | the trim bench runs at both ends; above this range an off trim switch's gate is less than 0.3 V above its source, which no bench covers |
 | Data | PRBS7 at 622.08 Mb/s, 10 to 50 uA peak to peak | edges of 150 ps in the benches |
 | Average photocurrent | up to 39 uA | the injection pair steers 39 to 58 uA at +-0.3 V of vctl - vref over the locked and crossing corners (doc/crossings.rst) |
 | Output load | one post-amplifier input pair (nfet_01v8_lvt, W = 96 um) and its wiring | |
