@@ -222,6 +222,15 @@ Trimmed ground gain above 100 MHz
    -19.6 dB (0.3 pF) at slow_cold and meets -20 dB everywhere else, so trimmed_ground_gain_1g stays in
    signoff/pending with its best figure.
 
+   With the core drawn and extracted (signoff run in ``.ci/run``), slow_cold improves to -17.0 dB, but the
+   fast corners with 0.345 pF, where 26 units sit on the dummy's input, fall to -17.3 dB (fast_cold) and
+   -18.3 dB (fast_hot), from -27.9 and -29.2 dB on the schematic. A hand run of the same deck at fast_hot
+   shows the extracted residue rising about 34 dB a decade from 100 to 316 MHz, in phase with a capacitance,
+   where the schematic's rises 20 dB a decade; with no unit switched in and the photodiode set to the MIM's
+   value, the extracted core gives -29.1 dB at 1 GHz against -38.6 dB. The extracted bottom plates carry
+   2.5 fF each to cref and 1.8 fF to their neighbours, which the schematic does not have, but which parasitic
+   makes the on units' capacitance fall above 100 MHz was not traced.
+
 Trim step above 6 fF at cap high
    With 1.8 um units, the tia_pair block bench counted 6.5 fF a unit at slow_cold (cap high) against its
    10 fF yardstick on the main input, where the unit driven alone had read 5.67 fF; the difference was not
