@@ -189,3 +189,103 @@ front end with the psrr bench (``signoff sim signoff/gustia.toml psrr --corner N
      - The comment now gives the extracted figure for cref. The plate choice stands, because it keeps that
        capacitance off inn.
      - extraction of the drawn core (build/extracted/tia_pair.spice)
+
+Review of the second and third releases
+---------------------------------------
+
+The landed front end (7e84cbb) was run from a clean clone and through decks that are not the project's, on
+the extracted core: supply and ground gain swept to 1 GHz, a photodiode 10 % off, and 150 fF of pad on IN.
+The figures in the last column are from the sign-off run in ``.ci/run`` on a clean clone of 4a25908 (core
+extracted), unless another run is named.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 28
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 17
+     - Rejection was judged only to 100 MHz, while a serializer's noise sits at 311 and 622 MHz. At slow_hot
+       the supply gain reached -21.6 dB at 622 MHz and the ground gain from 100 MHz to 1 GHz -1.2 dB.
+     - major
+     - The dummy's capacitance is trimmed at bring-up (TRIM[5:0]), and the trim bench measures both gains
+       from 100 MHz to 1 GHz. Trimmed, the supply gain to 1 GHz is -33.8 dB at worst (slow_cold, 0.255 pF)
+       against -23.9 dB at code 0 (slow_hot, 0.3 pF). The trimmed ground gain to 1 GHz is missed at
+       slow_cold, fast_cold and fast_hot (-17.0 dB at worst) and stays in signoff/pending with three
+       recorded attempts.
+     - trim bench: trimmed_supply_gain_1g, trimmed_ground_gain_1g (pending)
+   * - 18
+     - A real photodiode broke the ground row even at tt: 0.27 or 0.33 pF gave -16.9 and -17.2 dB.
+     - major
+     - The trim spans photodiodes of 0.255 to 0.345 pF at every capacitor corner, at least 5 steps from
+       either end of the code. At tt the code 0 gives -13.9 dB (0.255 pF) and -14.2 dB (0.345 pF); trimmed,
+       -48.3 and -42.6 dB, and -39.8 dB at worst over the corners (slow_hot, 0.255 pF).
+     - trim bench at three photodiode values: trimmed_ground_gain, trim_code_margin
+   * - 19
+     - The drawn core's matching row could not fail: tz_match compared the two TIAs at 10 MHz, where the
+       extraction gives both RFs and all M1 fingers the same size for any finger order.
+     - major
+     - tz_match is gone. The block bench now carries a kit MIM on both inputs and holds the main-minus-dummy
+       response to VDD to -50 dB up to 1 GHz (-55.7 dB, slow_cold). The centroids bench reads the drawn GDS
+       and holds the main and dummy centroids of M1, RD, RF, the injection pair and each trim bit within
+       0.1 um (all 0 um; RF was split into two stripes a side to sit in common centroid). The planted fault
+       m1_finger_swap moves the M1 centroids 0.29 um apart and fails centroid_m1, while lvs still passes.
+     - ``signoff run signoff/tia_pair.toml``: supply_difference, centroid rows, fault m1_finger_swap
+   * - 20
+     - 150 fF from IN to VSS (a pad and its ESD, which the dummy does not carry) unbalanced the pair.
+     - minor
+     - The datasheet gives the trimmed figures with 150 fF to VSS: the trim can't take it up, because it
+       changes the main TIA's response rather than the current it receives (tt: ground -24.0 dB, supply
+       -25.1 dB; slow_hot: ground -20.0 dB, from 100 MHz to 1 GHz +5.1 dB). It tells the integrator to put
+       the pad over a shield tied to PDREF, so that its capacitance counts like the photodiode's and the
+       trim takes it up: with 60 fF that way every trimmed row holds at tt and slow_hot but the 1 GHz ground
+       gain at tt with 0.3 pF (-19.7 dB).
+     - ``make pad-trim`` (trim bench with cpad and cshield); datasheet, Capacitance on IN
+
+Review of the trim plan
+-----------------------
+
+The last section of the plan (trim, power-down, every block drawn) was read by one reviewer with the
+specification, the plan and the landed netlists, by hand calculation. Its trim findings and their cover
+follow; findings 26 and 27 concern the power-down.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 28
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 23
+     - Input-side nfet switches would sit at threshold at slow_cold, so a code found at 27 C would leave
+       -33 to -25 dB at 100 MHz there.
+     - major
+     - Each unit's bottom plate is switched to cref by a pfet_01v8, so no channel or gate touches an input.
+       Its n-well sits on vddf rather than on cref, because an off switch's drain that floats at cref
+       meets a step in the kit's off capacitance (doc/design_notes.rst). The switch is 1.3 kOhm at ss, -40 C
+       and PDREF = 1.2 V. The code found at 27 C and held at slow_cold gives -40.5 dB of ground gain and
+       -43.6 dB of supply gain to 100 MHz at worst, and every trimmed row holds at ss_low_rc_cold
+       (``make crossings``, schematic).
+     - trim bench at slow_cold; crossings at ss_low_rc_cold
+   * - 24
+     - Small MIM units spread twice as much as the dummy's MIM with the capacitor corner, so a bank sized at
+       typical runs out of range at the fast corners.
+     - major
+     - 31 units of 1.73 um a side, sized at opposite corners: 95.4 fF of range at cap low (fast_hot) and
+       5.64 fF a step at cap high (slow_cold), counted on the extracted core against 10 fF on the main
+       input. The trim bench's code stays at least 5 steps from the end of the range.
+     - ``signoff run signoff/tia_pair.toml``: trim_range, trim_step; trim bench: trim_code_margin
+   * - 25
+     - An on switch's channel on an input would couple its gate into that input alone, about -19 dB of
+       supply gain for 20 fF.
+     - major
+     - No switch channel touches an input. Both gate levels come from filtered nodes that follow cref above
+       a few MHz (vddf, VDD filtered onto cref, and vlow, VSS filtered onto cref), so ripple reaches neither
+       a floating bottom plate nor an on switch's gate. The trimmed supply gain to 100 MHz is -43.6 dB at
+       worst, and -43.0 dB over 30 mismatch samples at tt, each trimmed afresh.
+     - trim bench: trimmed_supply_gain, trimmed_supply_gain_mismatch
