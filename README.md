@@ -197,9 +197,21 @@ start of the transient. Three periods are simulated and the last two are measure
    about 20 us, as the offset loop settles.
 4. Drive a light step or a PRBS pattern and look at OUTP - OUTN: it rises with light by about 7.5 kOhm times
    the photocurrent swing at tt (77.5 dBOhm, ac bench).
-5. Put a small tone (10 MHz to 100 MHz) on the photodiode's bias and check that OUTP - OUTN barely follows
-   it. It follows strongly when PDREF is open or tied elsewhere. The residue measures the difference between
-   the photodiode's capacitance and the dummy's MIM, which is up to 13 % at the kit's capacitor corners.
+5. Trim the dummy to the photodiode, at 1.8 V and room temperature. Put a small tone (10 MHz) on the
+   photodiode's bias, which PDREF follows, and watch OUTP - OUTN. Its phase against the tone tells which side
+   is short of capacitance: set TRIM5 for that side and bisect TRIM4 to TRIM0 on the sign of the residue,
+   then keep whichever of the last two codes leaves the least residue from 1 kHz to 100 MHz. The code then
+   holds over supply and temperature. If OUTP - OUTN follows the tone strongly at every code, PDREF is open
+   or tied elsewhere.
+
+The trim bench finds these codes (`signoff run` in `.ci/run` on a clean clone of 4a25908, PDREF at both
+ends of its range):
+
+| Corner | 0.255 pF | 0.3 pF | 0.345 pF |
+|---|---|---|---|
+| tt | 10 | 0 | -10 |
+| slow_cold, slow_hot | 15 | 7 | -1 |
+| fast_cold, fast_hot | 2 | -10 | -26 |
 
 ## Documents
 

@@ -88,14 +88,18 @@ Written by `python3 scripts/readme_table.py` from the spec/table.md of `signoff 
 
 The figures below are from the sign-off run that the tables name.
 
-- **Ground gain (the project's own row, missed).** With the chip's ground and VDD moving together against the
-  board, OUTP - OUTN follows the bounce at -52.7 dB at tt but at -12.8 dB at slow_hot, -13.0 dB at slow_cold
-  and -17.6 dB at both fast corners, against -20 dB. The dummy's MIM moves 13 % with the kit's capacitor
-  corner while the photodiode stays at 0.3 pF, and the difference current sees the full transimpedance. A
-  dummy capacitance trimmed at bring-up would reach about -47 dB (doc/design_review.rst, finding 14). Until
-  then, keep the chip's ground and the photodiode's bias close on the board.
-- **Supply gain, stretch row (-30 dB).** Met: -33.4 dB at slow_hot, where the same MIM difference sets it.
-- **Noise, stretch row (150 nA).** Met: 120 nA at tt.
+- **Ground gain at code 0 (the project's own row, out of reach).** With the chip's ground and VDD moving
+  together against the board and nothing trimmed, OUTP - OUTN follows the bounce at -13.0 dB at slow_hot
+  against -20 dB, because the dummy's MIM moves 13 % with the kit's capacitor corner while the photodiode
+  does not. No fixed MIM can track it, so the row stands as out of reach with three recorded attempts
+  (doc/attempts), and the trimmed rows hold the figure with the code that a bring-up finds.
+- **Trimmed ground gain from 100 MHz to 1 GHz (missed).** -17.0 dB at slow_cold with 0.255 pF, -17.3 dB at
+  fast_cold and -18.3 dB at fast_hot with 0.345 pF, and -19.9 dB at slow_cold with 0.3 pF, against -20 dB;
+  met at tt and slow_hot. The residue grows with the number of units switched in. Three attempts are
+  recorded in doc/attempts and doc/design_notes.rst.
+- **Supply gain, stretch row (-30 dB).** Met at code 0: -33.7 dB at slow_hot, where the same MIM difference
+  sets it. Trimmed, the supply gain is -43.6 dB at worst to 100 MHz and -33.8 dB to 1 GHz.
+- **Noise, stretch row (150 nA).** Met: 123 nA at tt, and 124 nA with all 31 units on either input.
 - **Long eye and settling (recorded rows).** From the model: see the results table and the curves.
 
 ## Curves
@@ -128,6 +132,15 @@ compressed by the post-amplifier's limiting, about 0.5 V differential.
 Supply gain is OUTP - OUTN against VDD alone, and ground gain against the chip's ground and VDD moving
 together while the photodiode's bias and the next stage stay on the board.
 
+### Trimmed rejection
+
+![Ground and supply gain to 1 GHz, untrimmed and trimmed, with a 0.255 pF photodiode at tt and slow_hot](trim.png)
+
+With a photodiode of 0.255 pF, 15 % under the dummy's MIM, the untrimmed front end follows ground bounce at
+about 0 dB near 1 GHz. The code that a bring-up finds at 1.8 V and 27 C takes the residue down by about 30 dB
+across the band, and the code holds at the corner's supply and temperature. The curves are dark with PDREF
+at 1.2 V.
+
 ### Noise
 
 ![Input-referred noise density and the noise budget at tt](noise.png)
@@ -146,16 +159,63 @@ slow_hot the bandwidth falls from 679 MHz with nothing added to 533 MHz with 200
 near 50 fF (-45 dB), because the dummy's MIM runs 13 % high at this corner, and rises to -21 dB at 200 fF.
 Keep the pad and ESD capacitance on IN under about 100 fF, where the supply gain is still -30 dB.
 
+The trim can't take up a capacitance from IN to VSS, because such a capacitance changes the main TIA's
+response rather than the current it receives. With 150 fF from IN to VSS and a 0.3 pF photodiode, trimmed at
+bring-up (`make pad-trim`, core extracted):
+
+| Corner | Code | Ground gain to 100 MHz | Ground gain, 100 MHz to 1 GHz | Supply gain to 100 MHz | Supply gain, 100 MHz to 1 GHz |
+|---|---|---|---|---|---|
+| tt | 0 | -24.0 dB | +4.8 dB | -25.1 dB | -14.1 dB |
+| slow_hot | 7 | -20.0 dB | +5.1 dB | -22.6 dB | -13.3 dB |
+
+To match a pad, draw it over a metal shield tied to PDREF, so that the pad's plate capacitance returns to
+the photodiode's bias like the photodiode's own. The trim then takes it up with the photodiode, within its
+range of about 95 fF. The ESD devices' own capacitance to VSS stays unmatched, so keep it small. With 60 fF returned
+this way (the same run, cshield), every trimmed row holds at tt and slow_hot with 0.255 and 0.3 pF, except the
+ground gain from 100 MHz to 1 GHz at tt with 0.3 pF (-19.7 dB).
+
 ### Drawn core
 
 ![The drawn TIA pair core](tia_pair_layout.png)
 
-The core (44.3 um by 49.0 um) is drawn by `layout/tia_pair.py`. The main and dummy M1 fingers are interleaved
-in one common-centroid row with shorted dummies at its ends, RD and RF of both sides share one resistor array
-with dummy stripes at its ends, the injection pair is interleaved, and inp and inn leave the core as mirror
-images. The MIM's top plate is contacted by a small via pad, so that little metal4 lies over the plate.
+The core (75.0 um by 101.3 um, 7598 um2) is drawn by `layout/tia_pair.py` from the shapes of
+`layout/draw.py`. The main and dummy M1 fingers are interleaved in one common-centroid row with shorted
+dummies at its ends, RD and RF of both sides share one common-centroid resistor array with dummy stripes at
+its ends, the injection pair is interleaved, and inp and inn leave the core as mirror images. The MIM's top
+plate is contacted by a small via pad, so that little metal4 lies over the plate. The two trim banks, 8 by 4
+units each above their row of switches, are mirror images about the pair's axis, each bit placed in point
+symmetry about its bank's centre; the decoder and the two filters sit below them. The centroids bench holds
+the main and dummy centroids of every matched group within 0.1 um (all are 0 um).
+
+## Trim
+
+The trim adds capacitance on whichever input is short of it, so that the photodiode and the dummy's MIM
+present the same capacitance to PDREF at every capacitor corner. Each input has a bank of 31 identical MIM
+units (1.73 um square) whose bottom plates a pfet_01v8 switches to PDREF. TRIM5 chooses the side (high: the
+photodiode's, IN) and TRIM4 to TRIM0 switch in 16, 8, 4, 2 and 1 units; code 0 switches nothing in. A unit
+adds 3.4 fF at cap low and 5.6 fF at cap high, and the 31 units span 95 fF at cap low (tia_pair block bench,
+core extracted). The code is found once at bring-up (see Bring-up) and strapped on the board.
+
+| Corner | 0.255 pF | 0.3 pF | 0.345 pF |
+|---|---|---|---|
+| tt | 10 | 0 | -10 |
+| slow_cold, slow_hot | 15 | 7 | -1 |
+| fast_cold, fast_hot | 2 | -10 | -26 |
+
+The codes are those that the trim bench found in the sign-off run on a clean clone of 4a25908 (positive on
+IN, negative on the dummy's side), the same at both ends of PDREF's range.
 
 ## Design choices
+
+### Trim switches on the PDREF side
+
+No switch touches an input: each unit's top plate sits on its input and its bottom plate is switched. An off
+switch's drain floats, and with the n-well on PDREF it would settle within microvolts of PDREF on either
+side, where the kit's model steps the off capacitance by 0.34 fF a unit. The n-well therefore sits on the
+filtered supply, so the drain settles 0.1 to 0.6 V above PDREF. The switches' gates swing between VSS and
+VDD filtered onto PDREF (3 MHz and 10 MHz), so that neither ground nor supply moving reaches an input through
+a gate or a well. The switch is 1.3 kOhm at ss, -40 C and PDREF = 1.2 V, which limits the trimmed ground gain
+above 100 MHz at slow_cold with many units switched in.
 
 ### Headroom at the slow, cold corner
 
@@ -205,5 +265,8 @@ loop's settling after power-up with data, which the transistor benches can't aff
    20 to 30 us, as the offset loop settles.
 4. Drive a light step or a PRBS pattern and look at OUTP - OUTN: it rises with light by about 7.5 kOhm times
    the photocurrent swing at tt.
-5. Put a small tone (10 MHz to 100 MHz) on the photodiode's bias and check that OUTP - OUTN barely follows
-   it. It follows strongly when PDREF is open or tied elsewhere.
+5. Trim the dummy to the photodiode, at 1.8 V and room temperature. Put a small tone (10 MHz) on the
+   photodiode's bias, which PDREF follows, and watch OUTP - OUTN. Its phase against the tone tells which
+   side is short of capacitance: set TRIM5 for that side and bisect TRIM4 to TRIM0 on the sign of the
+   residue, then keep whichever of the last two codes leaves the least residue from 1 kHz to 100 MHz, and
+   strap it. If OUTP - OUTN follows the tone strongly at every code, PDREF is open or tied elsewhere.
