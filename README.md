@@ -76,43 +76,58 @@ the four blocks are still schematics. ground_gain is the project's own row; it i
 fast corners and stays in `signoff/pending` (see doc/design_review.rst, finding 14).
 
 <!-- results: begin -->
-Written by `python3 scripts/readme_table.py` from the spec/table.md of `signoff run signoff/gustia.toml, in .ci/run on a clean clone of c011806`.
+Written by `python3 scripts/readme_table.py` from the spec/table.md of `signoff run signoff/gustia.toml, in .ci/run on a clean clone of 4a25908`.
 
 | Row | Source | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|---|
-| differential transimpedance at 10 MHz | tia_pair extracted; postamp, offset_loop, bias schematic | at least 66 | 75.18 | dBOhm | fast_hot | 75.18 | 79.23 | met on the schematic |
-| -3 dB bandwidth of the differential transimpedance | tia_pair extracted; postamp, offset_loop, bias schematic | at least 350 | 679.01 | MHz | slow_hot | 679.01 | 957.46 | met on the schematic |
-| TIA loop phase margin, main and dummy | tia_pair extracted; postamp, offset_loop, bias schematic | at least 50 | 81.691 | deg | slow_cold | 81.691 | 91.329 | met on the schematic |
-| offset-cancellation loop phase margin | tia_pair extracted; postamp, offset_loop, bias schematic | at least 60 | 75.303 | deg | slow_cold | 75.303 | 78.543 | met on the schematic |
-| supply to differential output, worst from 1 kHz to 100 MHz | tia_pair extracted; postamp, offset_loop, bias schematic | at most -20 | -33.384 | dB | slow_hot | -48.724 | -33.384 | met on the schematic |
-| supply to differential output, every mismatch sample | tia_pair extracted; postamp, offset_loop, bias schematic | at most -20 | -43.497 | dB | tt sample 9 | -51.372 | -43.497 | met on the schematic |
-| supply to differential output, stretch | tia_pair extracted; postamp, offset_loop, bias schematic | at most -30 | -33.384 | dB | slow_hot | -48.724 | -33.384 | met on the schematic (stretch) |
-| untrimmed differential output offset from the operating point | tia_pair extracted; postamp, offset_loop, bias schematic | at most 5 | 3.8748 | mV | tt sample 14 | 0.00078484 | 3.8748 | met on the schematic |
-| input-referred noise current, output noise to 500 MHz over midband transimpedance | tia_pair extracted; postamp, offset_loop, bias schematic | at most 200 | 120.27 | nA | tt | 120.27 | 120.27 | met on the schematic |
-| input-referred noise current, stretch | tia_pair extracted; postamp, offset_loop, bias schematic | at most 150 | 120.27 | nA | tt | 120.27 | 120.27 | met on the schematic (stretch) |
-| supply power from a transient | tia_pair extracted; postamp, offset_loop, bias schematic | at most 9 | 6.0827 | mW | tt | 6.0827 | 6.0827 | met on the schematic |
-| eye opening about 0 V, share of Ipp x 1995 Ohm, worst of 10 and 50 uA patterns | tia_pair extracted; postamp, offset_loop, bias schematic | at least 70 | 358.09 | % | tt | 358.09 | 375.2 | met on the schematic |
-| eye opening about 0 V, share of Ipp x 1995 Ohm, worst of 10 and 50 uA patterns | tia_pair extracted; postamp, offset_loop, bias schematic | at least 70 | 276.22 | % | fast_cold | 276.22 | 455.64 | met on the schematic |
+| differential transimpedance at 10 MHz | tia_pair extracted; postamp, offset_loop, bias schematic | at least 66 | 75.179 | dBOhm | fast_hot | 75.179 | 79.094 | met on the schematic |
+| -3 dB bandwidth of the differential transimpedance | tia_pair extracted; postamp, offset_loop, bias schematic | at least 350 | 565.54 | MHz | slow_hot | 565.54 | 805.05 | met on the schematic |
+| TIA loop phase margin, main and dummy | tia_pair extracted; postamp, offset_loop, bias schematic | at least 50 | 83.52 | deg | slow_cold | 83.52 | 92.702 | met on the schematic |
+| offset-cancellation loop phase margin | tia_pair extracted; postamp, offset_loop, bias schematic | at least 60 | 75.531 | deg | slow_cold | 75.531 | 78.543 | met on the schematic |
+| supply to differential output, worst from 1 kHz to 100 MHz | tia_pair extracted; postamp, offset_loop, bias schematic | at most -20 | -33.694 | dB | slow_hot | -48.797 | -33.694 | met on the schematic |
+| supply to differential output, every mismatch sample | tia_pair extracted; postamp, offset_loop, bias schematic | at most -20 | -43.366 | dB | tt sample 2 | -51.026 | -43.366 | met on the schematic |
+| supply to differential output, stretch | tia_pair extracted; postamp, offset_loop, bias schematic | at most -30 | -33.694 | dB | slow_hot | -48.797 | -33.694 | met on the schematic (stretch) |
+| untrimmed differential output offset from the operating point | tia_pair extracted; postamp, offset_loop, bias schematic | at most 5 | 2.6167 | mV | tt sample 21 | 0.024037 | 2.6167 | met on the schematic |
+| input-referred noise current, output noise to 500 MHz over midband transimpedance | tia_pair extracted; postamp, offset_loop, bias schematic | at most 200 | 123.05 | nA | tt | 123.05 | 123.05 | met on the schematic |
+| input-referred noise current, stretch | tia_pair extracted; postamp, offset_loop, bias schematic | at most 150 | 123.05 | nA | tt | 123.05 | 123.05 | met on the schematic (stretch) |
+| supply power from a transient | tia_pair extracted; postamp, offset_loop, bias schematic | at most 9 | 6.0838 | mW | tt | 6.0838 | 6.0838 | met on the schematic |
+| eye opening about 0 V, share of Ipp x 1995 Ohm, worst of 10 and 50 uA patterns | tia_pair extracted; postamp, offset_loop, bias schematic | at least 70 | 355.43 | % | tt | 355.43 | 372.2 | met on the schematic |
+| eye opening about 0 V, share of Ipp x 1995 Ohm, worst of 10 and 50 uA patterns | tia_pair extracted; postamp, offset_loop, bias schematic | at least 70 | 276.03 | % | fast_cold | 276.03 | 448.61 | met on the schematic |
 | bias reference current after fast and slow supply ramps | tia_pair extracted; postamp, offset_loop, bias schematic | at least 10, at most 40 | 14.757 | uA | slow_cold | 14.757 | 26.474 | met on the schematic |
-| model bandwidth against the transistors at the same corner | model | at most 10 | 1.1955 | % | slow_hot | 0.29596 | 1.1955 | met on the schematic |
-| long PRBS7 eye from the model, recorded | model | no limit | 328.08 | % | tt | 246.19 | 425.74 | measured on the schematic (stretch) |
-| offset-loop settling after power-up with data, from the model, recorded | model | no limit | 19.803 | us | tt | 12.249 | 30.011 | measured on the schematic (stretch) |
-| OUTP - OUTN against the chip's ground moving against the board, 1 kHz to 100 MHz, dark and at 25 uA average | tia_pair extracted; postamp, offset_loop, bias schematic | at most -20 | -12.819 | dB | slow_hot | -59.987 | -12.819 | missed on the schematic |
-| -3 dB bandwidth with the core extracted, before the integrator's pad on IN | tia_pair extracted; postamp, offset_loop, bias schematic | at least 420 | 679.01 | MHz | slow_hot | 679.01 | 957.46 | met on the schematic |
-| offset-loop unity-gain frequency of the model, fitted from the blocks at the corner | model | at least 5, at most 100 | 32.839 | kHz | slow_hot | 32.839 | 69.595 | met on the schematic |
+| model bandwidth against the transistors at the same corner | model | at most 10 | 2.5704 | % | slow_hot | 0.52647 | 2.5704 | met on the schematic |
+| long PRBS7 eye from the model, recorded | model | no limit | 326.71 | % | tt | 247.35 | 419.15 | measured on the schematic (stretch) |
+| offset-loop settling after power-up with data, from the model, recorded | model | no limit | 19.803 | us | tt | 12.249 | 30.215 | measured on the schematic (stretch) |
+| OUTP - OUTN against the chip's ground moving against the board, 1 kHz to 100 MHz, dark and at 25 uA average | tia_pair extracted; postamp, offset_loop, bias schematic | at most -20 | -13.006 | dB | slow_hot | -57.669 | -13.006 | missed on the schematic |
+| -3 dB bandwidth with the core extracted, before the integrator's pad on IN | tia_pair extracted; postamp, offset_loop, bias schematic | at least 420 | 565.54 | MHz | slow_hot | 565.54 | 805.05 | met on the schematic |
+| -3 dB bandwidth with all 31 trim units on the main (31) or the dummy (-31) input | tia_pair extracted; postamp, offset_loop, bias schematic | at least 420 | 483.5 | MHz | slow_hot code=31 | 483.5 | 806.51 | met on the schematic |
+| input-referred noise current with all 31 trim units on either input (the plan's budget) | tia_pair extracted; postamp, offset_loop, bias schematic | at most 130 | 123.99 | nA | tt code=31 | 123.98 | 123.99 | met on the schematic |
+| trimmed: OUTP - OUTN against the chip's ground moving, 1 kHz to 100 MHz | tia_pair extracted; postamp, offset_loop, bias schematic | at most -30 | -39.777 | dB | slow_hot cpd=255f | -58.199 | -39.777 | met on the schematic |
+| trimmed: OUTP - OUTN against the chip's ground moving, 100 MHz to 1 GHz | tia_pair extracted; postamp, offset_loop, bias schematic | at most -20 | -16.989 | dB | slow_cold cpd=255f | -32.257 | -16.989 | missed on the schematic |
+| trimmed: supply to OUTP - OUTN, 1 kHz to 100 MHz | tia_pair extracted; postamp, offset_loop, bias schematic | at most -40 | -43.562 | dB | slow_cold cpd=255f | -49.904 | -43.562 | met on the schematic |
+| trimmed: supply to OUTP - OUTN, 100 MHz to 1 GHz | tia_pair extracted; postamp, offset_loop, bias schematic | at most -30 | -33.764 | dB | slow_cold cpd=255f | -50.76 | -33.764 | met on the schematic |
+| trimmed: supply to OUTP - OUTN, 1 kHz to 100 MHz, every mismatch sample, each trimmed afresh | tia_pair extracted; postamp, offset_loop, bias schematic | at most -40 | -43.047 | dB | tt cpd=255f sample 2 | -51.73 | -43.047 | met on the schematic |
+| steps between the code found and the nearer end of the range | tia_pair extracted; postamp, offset_loop, bias schematic | at least 1 | 5 | steps | fast_cold cpd=345f | 5 | 31 | met on the schematic |
+| offset-loop unity-gain frequency of the model, fitted from the blocks at the corner | model | at least 5, at most 100 | 32.331 | kHz | slow_hot | 32.331 | 69.552 | met on the schematic |
 <!-- results: end -->
 
 The drawn core also has its own sign-off, `signoff/tia_pair.toml` (DRC in KLayout's deck and Magic's full
 rules, LVS in Magic and netgen, extraction), with rows on its block bench alone:
 
 <!-- results tia_pair: begin -->
-Written by `python3 scripts/readme_table.py` from the spec/table.md of `signoff run signoff/tia_pair.toml, in .ci/run on a clean clone of c011806`.
+Written by `python3 scripts/readme_table.py` from the spec/table.md of `signoff run signoff/tia_pair.toml, in .ci/run on a clean clone of 4a25908`.
 
 | Row | Source | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|---|
-| main against dummy transimpedance at 10 MHz, extracted core | tia_pair extracted | at most 1 | 0.00041561 | % | tt | 4.1301e-05 | 0.00041561 | met |
-| main TIA loop phase margin, extracted core | tia_pair extracted | at least 50 | 78.911 | deg | slow_cold | 78.911 | 90.799 | met |
-| dummy TIA loop phase margin, extracted core | tia_pair extracted | at least 50 | 79.478 | deg | slow_cold | 79.478 | 90.309 | met |
+| main minus dummy output against VDD, equal MIMs on both inputs, 1 kHz to 1 GHz, extracted core | tia_pair extracted | at most -50 | -55.694 | dB | slow_cold | -60.091 | -55.694 | met |
+| capacitance added by all 31 units on the smaller side, extracted core | tia_pair extracted | at least 90 | 95.396 | fF | fast_hot | 95.396 | 159.7 | met |
+| capacitance added by one unit on either input, extracted core | tia_pair extracted | at most 6 | 5.6433 | fF | slow_cold | 3.418 | 5.6433 | met |
+| main TIA loop phase margin, extracted core | tia_pair extracted | at least 50 | 81.303 | deg | slow_cold | 81.303 | 91.667 | met |
+| dummy TIA loop phase margin, extracted core | tia_pair extracted | at least 50 | 81.299 | deg | slow_cold | 81.299 | 91.663 | met |
+| distance between the centroids of the main and dummy M1 fingers | tia_pair extracted | at most 0.1 | 0 | um | tt | 0 | 0 | met |
+| distance between the centroids of the main and dummy RD stripes | tia_pair extracted | at most 0.1 | 0 | um | tt | 0 | 0 | met |
+| distance between the centroids of the main and dummy RF stripes | tia_pair extracted | at most 0.1 | 0 | um | tt | 0 | 0 | met |
+| distance between the centroids of the vctl and vref fingers | tia_pair extracted | at most 0.1 | 0 | um | tt | 0 | 0 | met |
+| largest distance over the five bits between a main bit's centroid and its dummy twin's mirror image | tia_pair extracted | at most 0.1 | 0 | um | tt | 0 | 0 | met |
 <!-- results tia_pair: end -->
 
 ## Running it
