@@ -11,8 +11,8 @@ CONTRIBUTIONS = """\
 onoise_total = 5.0e-04
 onoise_total.m.xdut.xtia.xm1p.msky130_fd_pr__nfet_01v8 = 3.0e-04
 onoise_total.m.xdut.xtia.xm1p.msky130_fd_pr__nfet_01v8.id = 3.0e-04
-onoise_total_r.xdut.xtia.xrfp.rbody = 4.0e-04
-onoise_total_r.xdut.xtia.xrfp.rbody_thermal = 4.0e-04
+onoise_total_r.xdut.xtia.xrfpa.rbody = 4.0e-04
+onoise_total_r.xdut.xtia.xrfpa.rbody_thermal = 4.0e-04
 """
 
 

@@ -15,13 +15,14 @@ HIGH_HZ = 500e6
 
 # Device groups, matched in this order against the schematic's instance paths
 GROUPS = (
-    ("RF main", r"xdut\.xtia\.xrfp"),
-    ("RF dummy", r"xdut\.xtia\.xrfn"),
+    ("RF main", r"xdut\.xtia\.xrfp[ab]"),
+    ("RF dummy", r"xdut\.xtia\.xrfn[ab]"),
     ("RD main", r"xdut\.xtia\.xrdp"),
     ("RD dummy", r"xdut\.xtia\.xrdn"),
     ("M1 main", r"xdut\.xtia\.xm1p"),
     ("M1 dummy", r"xdut\.xtia\.xm1n"),
     ("Injection pair", r"xdut\.xtia\.(xmip|xmin|xrsp|xrsn|xmt)"),
+    ("Trim banks and filters", r"xdut\.xtia\.(xbank[pn]\..+|xd[pn]\d\..+|xsel\..+|xrf\d|xrl)"),
     ("Post-amplifier", r"xdut\.xpost\..+"),
     ("Offset loop", r"xdut\.xoffset\..+"),
     ("Bias", r"xdut\.xbias\..+"),

@@ -152,8 +152,9 @@ together while the photodiode's bias and the next stage stay on the board.
 ![Ground and supply gain to 1 GHz, untrimmed and trimmed, with a 0.255 pF photodiode at tt and slow_hot](trim.png)
 
 With a photodiode of 0.255 pF, 15 % under the dummy's MIM, the untrimmed front end follows ground bounce at
-about 0 dB near 1 GHz. The code that a bring-up finds at 1.8 V and 27 C takes the residue down by about 30 dB
-across the band, and the code holds at the corner's supply and temperature. The curves are dark with PDREF
+about 0 dB near 1 GHz. The code that a bring-up finds at 1.8 V and 27 C, held at the corner's supply and
+temperature, takes the worst ground gain from -1.7 to -28.0 dB at tt and from +3.7 to -24.3 dB at slow_hot,
+and the worst supply gain from -23.4 to -41.9 dB and from -16.8 to -38.6 dB. The curves are dark with PDREF
 at 1.2 V.
 
 ### Noise
@@ -170,8 +171,8 @@ bench, with every block from its schematic so that devices keep their names. The
 ![Bandwidth and supply gain against extra capacitance on IN at slow_hot](pad_capacitance.png)
 
 A pad and its ESD on IN, which the dummy does not carry, lower the bandwidth and unbalance the pair. At
-slow_hot the bandwidth falls from 679 MHz with nothing added to 533 MHz with 200 fF. The supply gain is best
-near 50 fF (-45 dB), because the dummy's MIM runs 13 % high at this corner, and rises to -21 dB at 200 fF.
+slow_hot the bandwidth falls from 566 MHz with nothing added to 457 MHz with 200 fF. The supply gain is best
+near 50 fF (-45 dB), because the dummy's MIM runs 13 % high at this corner, and rises to -21.5 dB at 200 fF.
 Keep the pad and ESD capacitance on IN under about 100 fF, where the supply gain is still -30 dB.
 
 The trim can't take up a capacitance from IN to VSS, because such a capacitance changes the main TIA's
