@@ -163,7 +163,7 @@ at 1.2 V.
 
 The noise budget is taken from the per-device contributions that ngspice's .noise reports for the noise
 bench, with every block from its schematic so that devices keep their names. The two feedback resistors give
-45 % of the output noise power and the injection pair 31 %, so the kit's poly resistors do make noise in
+43 % of the output noise power and the injection pair 29 %, so the kit's poly resistors do make noise in
 .noise. The density rises below 100 kHz because the offset loop removes the transimpedance there.
 
 ### Capacitance on IN
