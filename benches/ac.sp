@@ -6,7 +6,7 @@ Front end transimpedance and bandwidth
 
 Vdd VDD 0 {vdd}
 Ipd pdbias IN dc 0 ac 1
-Xdut IN pdbias OUTP OUTN IBIAS VDD 0 TRIM0 TRIM1 TRIM2 TRIM3 TRIM4 TRIM5 frontend
+Xdut IN pdbias OUTP OUTN IBIAS VDD 0 TRIM0 TRIM1 TRIM2 TRIM3 TRIM4 TRIM5 0 frontend
 
 .control
 set num_threads=1

@@ -5,10 +5,10 @@ Front end loop gains by double injection
 * leaves wired as in the front end, with each loop broken at one wire
 Vdd VDD 0 {vdd}
 Ipd pdbias IN dc 0
-Xtia IN fbp dummy fbn pdbias tiap tian vctl vref vbn VDD 0 0 0 0 0 0 0 tia_pair
+Xtia IN fbp dummy fbn pdbias tiap tian vctl vref vbn VDD 0 0 0 0 0 0 0 0 tia_pair
 Xpost tian tiap OUTP OUTN vbn VDD 0 postamp
-Xoffset OUTP OUTN drive vctl vref vbn VDD 0 offset_loop
-Xbias vbn vref IBIAS VDD 0 bias
+Xoffset OUTP OUTN drive vctl vref vbn VDD 0 0 offset_loop
+Xbias vbn vref IBIAS VDD 0 0 bias
 
 * probes: Vt from the driving side a to the driven side b, It into b
 Vt_main IN fbp dc 0 ac 0

@@ -5,7 +5,7 @@ Front end output offset
 
 Vdd VDD 0 {vdd}
 Ipd pdbias IN dc 0
-Xdut IN pdbias OUTP OUTN IBIAS VDD 0 0 0 0 0 0 0 frontend
+Xdut IN pdbias OUTP OUTN IBIAS VDD 0 0 0 0 0 0 0 0 frontend
 
 .control
 set num_threads=1
@@ -21,5 +21,13 @@ foreach average 0 25.2e-6
   echo "offset: photocurrent $average A"
   print offset_mv offset_signed_mv vctl_ref_mv output_cm_v
 end
+
+* the largest average that the datasheet quotes
+alter @ipd[dc] = 39e-6
+op
+let max_average_offset_mv = abs(v(outp) - v(outn)) * 1e3
+let max_average_vctl_ref_mv = (v(xdut.vctl) - v(xdut.vref)) * 1e3
+echo "offset: photocurrent 39e-6 A"
+print max_average_offset_mv max_average_vctl_ref_mv
 .endc
 .end

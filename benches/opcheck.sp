@@ -6,7 +6,7 @@ Operating point against a supply-ramp transient
 .param average=0
 Vdd VDD 0 dc {vdd} PWL(0 0 1u {vdd})
 Ipd pdbias IN dc {average}
-Xdut IN pdbias OUTP OUTN IBIAS VDD 0 0 0 0 0 0 0 frontend
+Xdut IN pdbias OUTP OUTN IBIAS VDD 0 0 0 0 0 0 0 0 frontend
 
 .control
 set num_threads=1

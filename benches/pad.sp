@@ -7,7 +7,7 @@ Vdd VDD 0 dc {vdd} ac 0
 Ipd pdbias IN dc 0 ac 1
 * pad and its ESD to the chip's VSS, set by the sweep below
 Cpad IN 0 1f
-Xdut IN pdbias OUTP OUTN IBIAS VDD 0 0 0 0 0 0 0 frontend
+Xdut IN pdbias OUTP OUTN IBIAS VDD 0 0 0 0 0 0 0 0 frontend
 
 .control
 set num_threads=1

@@ -5,7 +5,7 @@ Front end supply power
 
 Vdd VDD 0 {vdd}
 Ipd pdbias IN dc 25.2u
-Xdut IN pdbias OUTP OUTN IBIAS VDD 0 0 0 0 0 0 0 frontend
+Xdut IN pdbias OUTP OUTN IBIAS VDD 0 0 0 0 0 0 0 0 frontend
 
 .control
 set num_threads=1

@@ -6,7 +6,7 @@ Front end PRBS7 eye
 
 Vdd VDD 0 {vdd}
 Gpd pdbias IN pattern 0 10u
-Xdut IN pdbias OUTP OUTN IBIAS VDD 0 0 0 0 0 0 0 frontend
+Xdut IN pdbias OUTP OUTN IBIAS VDD 0 0 0 0 0 0 0 0 frontend
 
 .control
 set num_threads=1

@@ -8,7 +8,7 @@ Front end supply and ground rejection
 Vgnd vssc 0 dc 0 ac 0
 Vdd VDD vssc dc {vdd} ac 0
 Ipd pdbias IN dc 0
-Xdut IN pdbias OUTP OUTN IBIAS VDD vssc vssc vssc vssc vssc vssc vssc frontend
+Xdut IN pdbias OUTP OUTN IBIAS VDD vssc vssc vssc vssc vssc vssc vssc vssc frontend
 
 .control
 set num_threads=1

@@ -6,7 +6,7 @@ Front end bias start-up
 .param ramp=1u
 Vdd VDD 0 PWL(0 0 {ramp} {vdd})
 Ipd pdbias IN dc 0
-Xdut IN pdbias OUTP OUTN IBIAS VDD 0 0 0 0 0 0 0 frontend
+Xdut IN pdbias OUTP OUTN IBIAS VDD 0 0 0 0 0 0 0 0 frontend
 
 .control
 set num_threads=1

@@ -1,5 +1,5 @@
 * Beta-multiplier bias
-.subckt bias vbn vref ibias VDD VSS
+.subckt bias vbn vref ibias VDD VSS pd
 
 * core, weak inversion
 XM1 lower_left ngate VSS VSS sky130_fd_pr__nfet_01v8 W=40 L=1 nf=4 ad=5.8 as=8.7 pd=41.16 ps=61.74 $ W/L = 40 keeps it near weak inversion at 10 uA
@@ -22,7 +22,8 @@ XR2 pgate pcascode VSS sky130_fd_pr__res_high_po W=0.69 L=42 $ 0.2 V across it l
 XM13a sense pcascode stack VSS sky130_fd_pr__nfet_01v8 W=0.42 L=8 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ on only while pcascode sits near VDD
 XM13b stack pcascode VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=8 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ two in series, because one L = 20 device drives ngspice to NaN at -40 C
 XM14 sense pgate VDD VDD sky130_fd_pr__pfet_01v8 W=20 L=1 nf=2 ad=2.9 as=5.8 pd=20.58 ps=41.16 $ 2.5 uA copy outruns XM13a
-XM15 ngate sense VDD VDD sky130_fd_pr__pfet_01v8 W=0.42 L=1 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ kick into the core
+XM15 ngate sense kick VDD sky130_fd_pr__pfet_01v8 W=0.42 L=1 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ kick into the core
+XM16 kick pd VDD VDD sky130_fd_pr__pfet_01v8 W=0.84 L=0.5 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ blocks the kick in power-down, 4x XM15's W/L so that start-up keeps its strength
 
 * vbn, one unit at 20 uA
 XM5 vbn_cas pgate VDD VDD sky130_fd_pr__pfet_01v8 W=160 L=1 nf=16 ad=23.2 as=26.1 pd=164.64 ps=185.22 $ 2x, 20 uA
@@ -54,6 +55,15 @@ XM11 ibias_raw ibias_raw VSS VSS sky130_fd_pr__nfet_01v8 W=10 L=4 nf=1 ad=2.9 as
 XR5 ibias_raw ibias_gate VSS sky130_fd_pr__res_high_po W=0.35 L=270 $ 320 kHz with XC11
 XC11 ibias_gate VSS sky130_fd_pr__cap_mim_m3_1 W=30 L=30
 XM12 ibias ibias_gate VSS VSS sky130_fd_pr__nfet_01v8 W=40 L=4 nf=4 ad=5.8 as=8.7 pd=41.16 ps=61.74 $ 4x XM11, 20 uA
+
+* power-down, pd high
+XMinvp enable pd VDD VDD sky130_fd_pr__pfet_01v8 W=0.42 L=0.5 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ small, static, L = 0.5 for low leakage
+XMinvn enable pd VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.5 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ matches XMinvp
+XMoffp pgate enable VDD VDD sky130_fd_pr__pfet_01v8 W=0.42 L=0.5 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ weak, because the core stops with ngate and this only holds the mirrors off
+XMoffn ngate pd VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.5 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ only holds ngate, because XM16 stops the kick
+XMoffbn vbn pd VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=1 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ vbn to 10 mV in 0.6 us, long L for low leakage through XR3
+XMoffref vref pd VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=1 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ vref to 10 mV in 1 us with 12.7 pF of Cint, so Cint holds 0 V
+XMoffib ibias_gate pd VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=1 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ IBIAS sink off
 
 * estimated wire loads
 Cw_ngate ngate VSS 5f $ XM1, XM2 and XM15 gates

@@ -1,5 +1,5 @@
 * Offset loop
-.subckt offset_loop senp senn drive vctl vref vbn VDD VSS
+.subckt offset_loop senp senn drive vctl vref vbn VDD VSS pd
 
 * pre-filter
 XRp senp inp VSS sky130_fd_pr__res_high_po W=0.35 L=204 $ 200 kOhm, narrow so that senp sees under 4 fF
@@ -28,7 +28,7 @@ XMS2 gaten vbn VSS VSS sky130_fd_pr__nfet_01v8 W=1 L=20 nf=1 ad=0.29 as=0.29 pd=
 * follower loop compensation
 * Each load and its follower form a local loop of two poles, which oscillates without
 * these capacitors. Their bottom plates sit on VDD, so loadp also follows the supply.
-XCcp loadp VDD sky130_fd_pr__cap_mim_m3_1 W=16 L=16 $ 0.53 pF, step overshoot under 4 % at every corner
+XCcp loadp VDD sky130_fd_pr__cap_mim_m3_1 W=16 L=16 $ 0.53 pF, follower loop margin 54 deg or more at the five corners
 XCcn loadn VDD sky130_fd_pr__cap_mim_m3_1 W=16 L=16 $ matches XCcp
 
 * output mirrors
@@ -47,6 +47,10 @@ XC4 vctl vref sky130_fd_pr__cap_mim_m3_1 W=30 L=30
 XC5 vctl vref sky130_fd_pr__cap_mim_m3_1 W=30 L=30
 XC6 vctl vref sky130_fd_pr__cap_mim_m3_1 W=30 L=30
 XC7 vctl vref sky130_fd_pr__cap_mim_m3_1 W=30 L=30
+
+* power-down, pd high: vbn and vref fall to VSS with the bias, and vctl is held there
+* too, so that Cint starts from 0 V when pd falls
+XMoff vctl pd VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=4 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ long, so its leakage into the integrator stays in the pA
 
 * estimated wire loads
 Cw_vctl vctl VSS 20f $ strap to the injection pair gates

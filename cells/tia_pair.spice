@@ -1,15 +1,21 @@
 * TIA pair with offset injection and trimmed dummy capacitance
-.subckt tia_pair inp fbp inn fbn cref outp outn vctl vref vbn VDD VSS trim0 trim1 trim2 trim3 trim4 trim5
+.subckt tia_pair inp fbp inn fbn cref outp outn vctl vref vbn VDD VSS trim0 trim1 trim2 trim3 trim4 trim5 pd
+
+* power-down headers, one in each TIA
+* Their gates take pd directly: pd high is already the off level of a pfet,
+* and pd low gives them the full supply as drive with no inverter to feed.
+XHP vddp pd VDD VDD sky130_fd_pr__pfet_01v8 W=192 L=0.2 nf=24 ad=27.84 as=30.16 pd=198.96 ps=215.54 $ 25 Ohm at slow_cold, 2.9 % of RD; at L = 0.2 both leak 3 nA off at fast_hot, at L = 0.15 12 uA
+XHN vddn pd VDD VDD sky130_fd_pr__pfet_01v8 W=192 L=0.2 nf=24 ad=27.84 as=30.16 pd=198.96 ps=215.54 $ matches XHP
 
 * main TIA
 XM1P outp inp VSS VSS sky130_fd_pr__nfet_01v8 W=60 L=0.15 nf=12 ad=8.7 as=10.15 pd=63.48 ps=74.06 $ W sets V_GS = 0.8 V and gm = 13 mS at 1.15 mA
-XRDP VDD outp VSS sky130_fd_pr__res_high_po W=5.73 L=12.8 $ 800 Ohm drops 0.92 V, A = 7 with the ro of M1
+XRDP vddp outp VSS sky130_fd_pr__res_high_po W=5.73 L=12.8 $ 800 Ohm drops 0.90 V, A = 7 with the ro of M1
 XRFPA outp fbp VSS sky130_fd_pr__res_high_po W=0.71 L=9.97 $ two stripes in parallel, 2.56 kOhm, transimpedance 2.17 kOhm; split to sit in common centroid with RFN
 XRFPB outp fbp VSS sky130_fd_pr__res_high_po W=0.71 L=9.97
 
 * dummy TIA, a copy of the main TIA
 XM1N outn inn VSS VSS sky130_fd_pr__nfet_01v8 W=60 L=0.15 nf=12 ad=8.7 as=10.15 pd=63.48 ps=74.06 $ matches XM1P
-XRDN VDD outn VSS sky130_fd_pr__res_high_po W=5.73 L=12.8 $ matches XRDP
+XRDN vddn outn VSS sky130_fd_pr__res_high_po W=5.73 L=12.8 $ matches XRDP
 XRFNA outn fbn VSS sky130_fd_pr__res_high_po W=0.71 L=9.97 $ matches XRFPA
 XRFNB outn fbn VSS sky130_fd_pr__res_high_po W=0.71 L=9.97
 * The dummy's capacitor returns to cref, which the board ties to the

@@ -66,8 +66,11 @@ Diode loads impossible at a 1.55 V input
 
 Follower loops oscillated
    Each load and its follower form a local loop of two poles; the AC runs showed a margin, but a transient
-   oscillated rail to rail. 0.53 pF of MIM from each drain to VDD keeps step overshoot under 4 % at every
-   corner. The block bench prints ``loadp_pp_mv`` from an idle transient to catch a relapse.
+   oscillated rail to rail. 0.53 pF of MIM from each drain to VDD stops it. The inner_loops bench breaks one
+   follower loop at gatep by double injection and gives at least 54.4 deg of phase margin (fast_cold; 59.7 deg
+   at tt), which the row follower_phase_margin holds at 50 deg (``signoff sim signoff/gustia.toml
+   inner_loops`` at the five corners, schematic). An earlier note claimed step overshoot under 4 %, which no
+   bench measured. The block bench also prints ``loadp_pp_mv`` from an idle transient to catch a relapse.
 
 OTA gain short with one output device
    A single W = 2 um, L = 20 um output NMOS gave about 55 dB and 0.9 mV of systematic offset. Two narrow

@@ -209,7 +209,7 @@ def measure(path, netlist):
     figures["centroid_m1_um"] = distance(centroid(main), centroid(dummy))
     axis = centroid(main + dummy)[0]
 
-    groups = [("rd", "RD stripes", {"VDD", "outp"}, {"VDD", "outn"}),
+    groups = [("rd", "RD stripes", {"vddp", "outp"}, {"vddn", "outn"}),
               ("rf", "RF stripes", {"outp", "fbp"}, {"outn", "fbn"})]
     for key, name, main_nets, dummy_nets in groups:
         main, dummy = halves(name, stripes, lambda r: r["nets"] == main_nets, lambda r: r["nets"] == dummy_nets)

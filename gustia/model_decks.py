@@ -6,10 +6,10 @@
 LEAVES = """\
 Vdd VDD 0 {{vdd}}
 Ipd pdbias IN dc 0 ac 1
-Xtia IN IN dummy dummy pdbias tiap tian vgate vref vbn VDD 0 0 0 0 0 0 0 tia_pair
+Xtia IN IN dummy dummy pdbias tiap tian vgate vref vbn VDD 0 0 0 0 0 0 0 0 tia_pair
 Xpost tian tiap OUTP OUTN vbn VDD 0 postamp
-Xoffset OUTP OUTN vint vint vref vbn VDD 0 offset_loop
-Xbias vbn vref IBIAS VDD 0 bias
+Xoffset OUTP OUTN vint vint vref vbn VDD 0 0 offset_loop
+Xbias vbn vref IBIAS VDD 0 0 bias
 """
 
 HEAD = """\
@@ -72,7 +72,7 @@ FRONT_END = HEAD + """\
 .include {root}/cells/frontend.spice
 Vdd VDD 0 {{vdd}}
 Ipd pdbias IN dc 0 ac 1
-Xdut IN pdbias OUTP OUTN IBIAS VDD 0 0 0 0 0 0 0 frontend
+Xdut IN pdbias OUTP OUTN IBIAS VDD 0 0 0 0 0 0 0 0 frontend
 
 .control
 set num_threads=1

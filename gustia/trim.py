@@ -2,11 +2,10 @@
 
 import argparse
 import os
-import re
-import subprocess
 import sys
 from pathlib import Path
 
+from .ngspice import run_deck
 from .waveform import MeasureError
 
 LARGEST = 31
@@ -34,7 +33,7 @@ Vgnd vssc 0 dc 0 ac 0
 Vdd VDD vssc dc {{vdd}} ac 0
 Ipd pdbias IN dc 0
 {trim_sources}
-Xdut IN pdbias OUTP OUTN IBIAS VDD vssc TRIM0 TRIM1 TRIM2 TRIM3 TRIM4 TRIM5 frontend
+Xdut IN pdbias OUTP OUTN IBIAS VDD vssc TRIM0 TRIM1 TRIM2 TRIM3 TRIM4 TRIM5 vssc frontend
 
 .control
 set num_threads=1
@@ -223,20 +222,6 @@ def report(results, untrimmed):
     return lines
 
 
-def run(folder, text):
-    path = Path(folder) / "trim.sp"
-    path.write_text(text)
-    result = subprocess.run(["ngspice", "-b", path.name], cwd=folder, capture_output=True, text=True)
-    output = result.stdout + result.stderr
-    (Path(folder) / "trim.log").write_text(output)
-    # ngspice goes on after a control-language error, so any such line voids the run
-    errors = [line for line in output.splitlines() if re.search(r"error|warning from checkvalid|no such", line, re.I)]
-    if result.returncode != 0 or errors:
-        raise MeasureError(f"ngspice failed (exit {result.returncode}); see {path.parent / 'trim.log'}"
-                           + (f": {errors[0].strip()}" if errors else ""))
-    return output
-
-
 def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("--dir", default=os.environ.get("SIGNOFF_DIR"))
@@ -252,7 +237,7 @@ def main(argv=None):
                     float(environment["vdd"]), float(environment["temp"]), cpad, cshield)
         print(f"trim: searching at photodiode {environment['cpd']}" + (f", pad {cpad}" if cpad else "")
               + (f", shielded pad {cshield}" if cshield else ""), file=sys.stderr)
-        for line in report(*parse(run(arguments.dir, text))):
+        for line in report(*parse(run_deck(arguments.dir, "trim", text))):
             print(line)
     except MeasureError as error:
         print(f"error: {error}")

@@ -119,12 +119,13 @@ print(f"tia_pair: injection row, {sum(len(s[2]) for s in segments)} gates in {in
 
 # Main resistor array: RD as four parallel stripes a side and RF as two, each
 # side in common centroid, on one 2 um pitch between shorted dummies; bottom
-# heads on outp and outn.
+# heads on outp and outn, RD's top heads on vddp and vddn.
 ARRAY = ["d", "RDp", "RDn", "RDn", "RDp", "RFp", "RFn", "RFn", "RFp", "RDp", "RDn", "RDn", "RDp", "d"]
 SIZES = {"RD": (1.43, 12.8), "RF": (0.71, 9.97), "d": (1.41, 12.8)}  # RD: 4 x 1.43 = 5.72 um, RF: 2 x 0.71 = 1.42 um at L = 9.97 um
 ARRAY_PITCH = 2.0
 ARRAY_Y = 10.70
-RAIL_VDD = (ARRAY_Y + 12.9, ARRAY_Y + 14.8)
+RAIL_VDDP = (ARRAY_Y + 12.9, ARRAY_Y + 13.75)
+RAIL_VDDN = (ARRAY_Y + 13.95, ARRAY_Y + 14.8)
 
 array = []
 for i, name in enumerate(ARRAY):
@@ -136,7 +137,6 @@ ring_array = pen.resistor_array_layers(-array_x, ARRAY_Y - 2.1, array_x, ARRAY_Y
 
 pen.rect("m2", -array_x, RAIL_OUTP[0], array_x, RAIL_OUTP[1])
 pen.rect("m2", -array_x, RAIL_OUTN[0], array_x, RAIL_OUTN[1])
-pen.rect("m2", -11.8, RAIL_VDD[0], 11.8, RAIL_VDD[1])
 for name, xc, (bottom, upper) in array:
     if name == "d":
         pen.rect("li", xc - 0.3, ring_array[1], xc + 0.3, bottom[3])
@@ -147,9 +147,10 @@ for name, xc, (bottom, upper) in array:
     pen.rect("m3", xm - 0.25, rail[0], xm + 0.25, span[1])
     pen.via2_in(xm - 0.25, rail[0], xm + 0.25, rail[1])
     if name.startswith("RD"):
-        pen.cuts("via1", upper[0] + 0.085, RAIL_VDD[0] + 0.085, upper[2] - 0.085, RAIL_VDD[1] - 0.085)
+        top_rail = RAIL_VDDP if name.endswith("p") else RAIL_VDDN
+        pen.cuts("via1", upper[0] + 0.085, top_rail[0] + 0.085, upper[2] - 0.085, top_rail[1] - 0.085)
     else:
-        # bring fbp and fbn out on metal3 over the VDD rail
+        # bring fbp and fbn out on metal3 over the supply rails
         xm, span = pen.head_to_metal3(upper, via2_low=False)
         pen.rect("m3", xm - 0.25, span[0], xm + 0.25, ring_array[3] + 1.0)
         pen.label("m3", "fb" + name[-1], xm, ring_array[3] + 0.8)
@@ -161,6 +162,71 @@ for side, y in (("n", ring_array[3] - 0.6), ("p", ring_array[3] + 0.3)):
     for xc in risers:
         pen.cuts("via3", xc - 0.1, y + 0.05, xc + 0.1, y + 0.55)
 print(f"tia_pair: resistor array, {len(ARRAY)} stripes")
+
+
+# Power-down headers: XHN right of the array, XHP its mirror image. Each is
+# drawn upside down, gates on top, so that pd and VDD cross the core above the
+# fbp and fbn joins and overlap neither.
+HEADER_W, HEADER_L, HEADER_SD = 8.0, 0.2, 0.28
+HEADER_GATES = 24
+HEADER_X = 18.1
+HEADER_TOP = ARRAY_Y + 15.05
+RAIL_PD = (ring_array[3] + 1.16, ring_array[3] + 1.56)
+RAIL_VDD = (ring_array[3] + 1.71, ring_array[3] + 2.71)
+header_pens = {
+    "n": draw.Pen(top, db.Trans(db.Trans.M0, db.Vector(0, draw.nm(HEADER_TOP)))),
+    "p": draw.Pen(top, db.Trans(db.Trans.R180, db.Vector(0, draw.nm(HEADER_TOP)))),
+}
+
+
+# a y span of the core in the headers' own frame
+def header_span(rail):
+    return HEADER_TOP - rail[1], HEADER_TOP - rail[0]
+
+
+def draw_header(side):
+    header = header_pens[side]
+    strips, gates = header.mos_segment(HEADER_X, 0.0, HEADER_W, HEADER_L, HEADER_GATES, HEADER_SD)
+    x2 = strips[-1][1]
+    ring = header.tap_ring(HEADER_X - 0.4, -0.95, x2 + 0.4, HEADER_W + 0.4)
+    header.row_implants(HEADER_X, 0.0, x2, HEADER_W, ring, kind="p")
+    header.rect("npc", HEADER_X, -0.57, x2, -0.20)
+    pd_rail, vdd_rail = header_span(RAIL_PD), header_span(RAIL_VDD)
+    drain_rail = header_span((RAIL_VDDP[0], RAIL_VDDN[1]))
+
+    # join each pair's gates beside its drain and take them up to pd
+    for k in range(HEADER_GATES // 2):
+        header.rect("poly", gates[2 * k], -0.55, gates[2 * k + 1] + HEADER_L, -0.20)
+        drain = strips[2 * k + 1]
+        xc = (drain[0] + drain[1]) / 2
+        header.gate_contact(xc, 0.0, stub_to=pd_rail[0])
+        header.via1_on_stripe(xc, pd_rail)
+
+    # drains on the side's RD rail, sources up to VDD
+    for i, strip in enumerate(strips):
+        xc = header.sd_contact(strip, 0.0, HEADER_W)
+        if i % 2:
+            header.via1_on_stripe(xc, drain_rail)
+        else:
+            header.rect("m1", xc - 0.13, vdd_rail[0], xc + 0.13, 0.3)
+            header.via1_on_stripe(xc, vdd_rail)
+    header.rect("m2", HEADER_X, drain_rail[0], x2, drain_rail[1])
+
+    # tie the n-well ring's outer side to VDD
+    header.rect("m1", ring[2] - 0.29, vdd_rail[0], ring[2], ring[1] + 0.29)
+    header.cuts("via1", ring[2] - 0.22, vdd_rail[0] + 0.085, ring[2] - 0.07, vdd_rail[1] - 0.085)
+    return x2
+
+
+for side in ("n", "p"):
+    header_x2 = draw_header(side)
+
+# vddp and vddn from the headers across every RD head, as mirror images
+rd_reach = max(upper[2] for name, _, (_, upper) in array if name.startswith("RD"))
+pen.rect("m2", -HEADER_X - 1.0, RAIL_VDDP[0], rd_reach, RAIL_VDDP[1])
+pen.rect("m2", -rd_reach, RAIL_VDDN[0], HEADER_X + 1.0, RAIL_VDDN[1])
+pen.rect("m2", -header_x2, RAIL_PD[0], header_x2, RAIL_PD[1])
+print(f"tia_pair: headers, 2 x {HEADER_GATES} gates in {header_x2 - HEADER_X:.2f} um")
 
 
 # Degeneration array: RSp and RSn between dummies, along x under the injection
@@ -234,9 +300,10 @@ pen.cuts("via3", CAP_X + 0.26, pad_y + 0.065, CAP_X + 0.86, pad_y + 0.665)
 print(f"tia_pair: MIM {CAP_SIZE} x {CAP_SIZE} um")
 
 
-# VSS spine on the left, tied to every ring
+# VSS spine on the left, tied to every ring. It stops at the array's tie,
+# short of vddp and XHP, so that both headers see the same surroundings.
 SPINE = (-17.0, -16.2)
-pen.rect("m1", SPINE[0], ring_rs[1], SPINE[1], ring_array[3])
+pen.rect("m1", SPINE[0], ring_rs[1], SPINE[1], 16.5)
 for ring, y in ((ring_array, 16.0), (ring_m1, 3.5), (ring_inj, INJ_Y + 4.2), (ring_rs, ring_rs[1] + 1.0)):
     pen.rect("m1", SPINE[1] - 0.1, y, ring[0] + 0.29, y + 0.5)
 
@@ -495,9 +562,9 @@ for sign in (1, -1):
     pen.via2_in(xa, RAIL_CREF[0], xb, RAIL_CREF[1])
 pen.rect("m3", CREF_X[0] - 1.0, DEC_TOP - 2.0, CREF_X[1], DEC_TOP + 0.14)
 
-# VDD down the right edge to RF1
+# VDD across the top and down the right edge to RF1
 VDD_X = (CREF_X[1] + 3.2, CREF_X[1] + 4.0)
-pen.rect("m2", 9.8, RAIL_VDD[0], VDD_X[1], RAIL_VDD[1])
+pen.rect("m2", -VDD_X[1], RAIL_VDD[0], VDD_X[1], RAIL_VDD[1])
 pen.rect("m2", VDD_X[0], filter_y[6] - 0.3, VDD_X[1], RAIL_VDD[1])
 head_to_metal2(filter_heads[6][1], VDD_X[0])
 
@@ -521,9 +588,14 @@ pen.label("m2", "vctl", gate_x[1] - 0.3, sum(RAIL_VCTL) / 2)
 pen.label("m2", "vref", gate_x[1] - 0.3, sum(RAIL_VREF) / 2)
 pen.label("m2", "vbn", vbn_x[0] + 0.3, sum(RAIL_VCTL) / 2)
 pen.label("m2", "VDD", 0.0, sum(RAIL_VDD) / 2)
+pen.label("m2", "pd", 0.0, sum(RAIL_PD) / 2)
 pen.label("m1", "VSS", sum(SPINE) / 2, (ring_rs[1] + ring_array[3]) / 2)
 for name in INPUTS[1:]:
     pen.label("m2", name, DEC_X - 1.2, INPUT_Y[name])
+
+# RD's supply nodes, named for readers of the GDS
+pen.label("m2", "vddp", -HEADER_X + 0.5, sum(RAIL_VDDP) / 2)
+pen.label("m2", "vddn", HEADER_X - 0.5, sum(RAIL_VDDN) / 2)
 
 draw.write(layout, OUT)
 bbox = top.dbbox()

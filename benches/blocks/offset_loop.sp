@@ -2,12 +2,19 @@ Offset loop at one corner
 
 .include cells/offset_loop.spice
 
-* supplies and bias unit
+* power-down from the host's register through its output resistance, low
+* unless pd_rise is brought inside a run
+.param pd_rise=1
+Vpower pdlevel 0 pwl(0 0 {pd_rise} 0 {pd_rise + 10n} {vdd})
+Rpower pdlevel pd 1k
+
+* supplies and bias unit, which stops Iref and pulls vbn and vref to ground in power-down
 Vdd VDD 0 {vdd}
 Vaux AUX 0 {vdd}
-Iref AUX vbn 20u
+Iref AUX vbn pwl(0 20u {pd_rise} 20u {pd_rise + 10n} 0)
 XMref vbn vbn 0 0 sky130_fd_pr__nfet_01v8 W=5 L=0.5 nf=1 ad=1.45 as=1.45 pd=10.58 ps=10.58
-Vref vref 0 {1.15 + 0}
+XMvbn_off vbn pd 0 0 sky130_fd_pr__nfet_01v8 W=0.42 L=1 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ as the bias block's own vbn switch
+Vref vref 0 pwl(0 1.15 {pd_rise} 1.15 {pd_rise + 1u} 0)
 
 * post-amplifier output level, a fixed drop from VDD
 Vcm cm 0 {vdd - 0.25}
@@ -15,7 +22,7 @@ Vcm cm 0 {vdd - 0.25}
 * loop closed through a stand-in for the front end
 * Sinking more from the main TIA input lowers OUTP - OUTN, so the stand-in's gain is -0.75.
 * Cgate stands for the injection pair's gates.
-Xdut senp senn vctl vctl vref vbn VDD 0 offset_loop
+Xdut senp senn vctl vctl vref vbn VDD 0 pd offset_loop
 Vprobe fwd vctl dc 0 ac 0
 Iprobe 0 fwd dc 0 ac 0
 Cgate fwd 0 100f
@@ -29,17 +36,17 @@ Rn outn senn 500
 * open loop, output held at vref
 Vid ip cm dc 0 ac 0
 Eid in cm ip cm -1
-Xgm ip in vhold vhold vref vbn AUX 0 offset_loop
+Xgm ip in vhold vhold vref vbn AUX 0 0 offset_loop
 Vhold vhold vref dc 0
-Xgo cm cm vdrive vdrive vref vbn AUX 0 offset_loop
+Xgo cm cm vdrive vdrive vref vbn AUX 0 0 offset_loop
 Vdrive vdrive vref dc 0 ac 0
 
 * open loop, large differential input
 Vlarge large 0 0.2
 Ehp hp cm large 0 0.5
 Ehn hn cm large 0 -0.5
-Xhigh hp hn vhigh vhigh vref vbn AUX 0 offset_loop
-Xlow hn hp vlow vlow vref vbn AUX 0 offset_loop
+Xhigh hp hn vhigh vhigh vref vbn AUX 0 0 offset_loop
+Xlow hn hp vlow vlow vref vbn AUX 0 0 offset_loop
 
 .control
 set num_threads=1
@@ -98,5 +105,15 @@ if ugf_hz > 0
   let offset_pm_deg = 180 + phase_ugf
   print loop_ugf_khz offset_pm_deg
 end
+
+* power-down from 5 us, supply current once vctl and the OTA have settled
+alterparam pd_rise=5u
+reset
+tran 20n 45u 0 100n
+meas tran idd_pd avg i(vdd) from=35u to=45u
+meas tran vctl_pd avg v(vctl) from=35u to=45u
+let idd_pd_ua = abs(idd_pd) * 1e6
+let vctl_pd_mv = abs(vctl_pd) * 1e3
+print idd_pd_ua vctl_pd_mv
 .endc
 .end

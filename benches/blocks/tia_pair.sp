@@ -5,6 +5,7 @@ TIA pair at one corner
 
 * supply and bias unit
 Vdd VDD 0 {vdd} ac 0
+Vmeter VDD vddc dc 0
 Iref VDD vbn 20u
 XMref vbn vbn 0 0 sky130_fd_pr__nfet_01v8 W=5 L=0.5 nf=1 ad=1.45 as=1.45 pd=10.58 ps=10.58
 
@@ -26,7 +27,8 @@ Itp 0 inp dc 0 ac 0
 Vtn inn fbn dc 0 ac 0
 Itn 0 inn dc 0 ac 0
 
-* trim code 0
+* powered up, trim code 0
+Vdown pd 0 dc 0
 Vt0 t0 0 dc 0
 Vt1 t1 0 dc 0
 Vt2 t2 0 dc 0
@@ -34,7 +36,7 @@ Vt3 t3 0 dc 0
 Vt4 t4 0 dc 0
 Vt5 t5 0 dc 0
 
-Xdut inp fbp inn fbn pdbias outp outn vctl vref vbn VDD 0 t0 t1 t2 t3 t4 t5 tia_pair
+Xdut inp fbp inn fbn pdbias outp outn vctl vref vbn vddc 0 t0 t1 t2 t3 t4 t5 pd tia_pair
 
 * next stage, main output on its inn
 Vddl VDDL 0 {vdd} ac 0
@@ -42,21 +44,46 @@ Xload outn outp loadp loadn vbn VDDL 0 postamp
 
 .control
 set num_threads=1
-save v(vdd) v(outp) v(outn) v(inp) v(inn) v(fbp) v(fbn) v(xdut.srcp) v(xdut.tail) i(vdd) i(vtp) i(vtn)
+save v(vdd) v(vbn) v(outp) v(outn) v(inp) v(inn) v(fbp) v(fbn) v(xdut.vddp) v(xdut.srcp) v(xdut.tail) i(vdd) i(vmeter) i(vtp) i(vtn)
 
 * measure idle current and levels
 tran 0.1n 20n
 meas tran idd_pair avg i(vdd) from=10n to=20n
+meas tran idd_core avg i(vmeter) from=10n to=20n
 meas tran outp_v find v(outp) at=20n
+meas tran vddp_v find v(xdut.vddp) at=20n
 meas tran outn_v find v(outn) at=20n
 meas tran inp_v find v(inp) at=20n
 meas tran tail_v find v(xdut.tail) at=20n
 let vdd_level = v(vdd)[0]
 set level = "$&vdd_level"
 let idd_tia_ua = -idd_pair / 2 * 1e6
-let rd_drop_v = v(vdd)[0] - outp_v
+let rd_drop_v = vddp_v - outp_v
+let header_drop_mv = (v(vdd)[0] - vddp_v) * 1e3
+let header_ohm = (v(vdd)[0] - vddp_v) / (idd_core / 2)
+let header_share_pct = header_drop_mv / rd_drop_v / 10
 echo "idd_tia_ua = $&idd_tia_ua"
 echo "rd_drop_v = $&rd_drop_v"
+echo "header_drop_mv = $&header_drop_mv"
+echo "header_ohm = $&header_ohm"
+echo "header_share_pct = $&header_share_pct"
+
+* power down, with vbn held by the bias unit and then at 0 V
+alter @vdown[dc] = $level
+tran 0.1n 20n
+meas tran idd_down avg i(vmeter) from=10n to=20n
+let idd_pd_ua = idd_down * 1e6
+echo "idd_pd_ua = $&idd_pd_ua"
+alter @iref[dc] = 0
+tran 0.1n 20n
+meas tran idd_down_vbn0 avg i(vmeter) from=10n to=20n
+meas tran vbn_down find v(vbn) at=20n
+let idd_pd_vbn0_ua = idd_down_vbn0 * 1e6
+let vbn_down_mv = vbn_down * 1e3
+echo "idd_pd_vbn0_ua = $&idd_pd_vbn0_ua"
+echo "vbn_down_mv = $&vbn_down_mv"
+alter @iref[dc] = 20u
+alter @vdown[dc] = 0
 
 * sweep the injection pair, dark
 dc vctl -0.3 0.3 0.01

@@ -11,10 +11,10 @@ Front end headroom at one corner
 * on a '1' bit. At the null the OTA's output current is near zero, as in the loop.
 Vdd VDD 0 {vdd}
 Ipd pdbias IN dc 0
-Xtia IN IN dummy dummy pdbias tiap tian vctl vref vbn VDD 0 0 0 0 0 0 0 tia_pair
+Xtia IN IN dummy dummy pdbias tiap tian vctl vref vbn VDD 0 0 0 0 0 0 0 0 tia_pair
 Xpost tian tiap OUTP OUTN vbn VDD 0 postamp
-Xoffset OUTP OUTN vctl vctl vref vbn VDD 0 offset_loop
-Xbias vbn vref IBIAS VDD 0 bias
+Xoffset OUTP OUTN vctl vctl vref vbn VDD 0 0 offset_loop
+Xbias vbn vref IBIAS VDD 0 0 bias
 Vctl vctl vref dc 0
 
 .control
