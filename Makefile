@@ -36,8 +36,8 @@ layout: build/gds/tia_pair.gds
 build/gds/tia_pair.gds: layout/tia_pair.py layout/draw.py | $(VENV)/ready
 	$(PYTHON) layout/tia_pair.py
 
-doc/tia_pair_layout.png: build/gds/tia_pair.gds doc/tia_pair_layout.py | $(VENV)/ready
-	$(PYTHON) doc/tia_pair_layout.py
+doc/%_layout.png: build/gds/%.gds doc/layout_picture.py | $(VENV)/ready
+	$(PYTHON) doc/layout_picture.py $*
 
 build/prbs/prbs7.spice: gustia/prbs.py | $(VENV)/ready
 	$(PYTHON) -m gustia.prbs --out $@
