@@ -240,3 +240,30 @@ Trim step above 6 fF at cap high
    traced further. The range at cap low was 114 fF. Units of 1.65, 1.7 and 1.75 um gave 5.3, 5.7 and
    6.1 fF at slow_cold and 90, 98 and 106 fF at fast_hot (``signoff sim signoff/gustia.toml tia_pair_tt
    --corner slow_cold,fast_hot --schematic``), so the units are now 1.7 um.
+
+Power-down
+----------
+
+Start-up held off drew current
+   The plan first held the start-up off in power-down by pulling pgate to VDD alone. pcascode then rises
+   too, the start-up's sense pair conducts, and holding its sense node costs about 3 uA at tt against the
+   1 uA row (design review finding 26, by hand calculation). A pfet gated by PD now sits in series with the
+   kick device, so no path from VDD through the start-up is left with PD high.
+
+IBIAS wake-up measured against the wrong level
+   The first powerdown bench timed IBIAS against its own value at the end of the run, so a bias core that
+   woke into another state, or not at all, read as settled at once. The bench now times it against the
+   value before PD rose and prints 120 us, the whole window, when IBIAS is not back within 10 % of that
+   value by the end of the run. The planted fault startup_pd_gate_inverted (the start-up's PD gate on the
+   wrong polarity) then reads 120 us with IBIAS at 8.7 uA at tt, and fails ibias_wake.
+
+Wake-up with light is slower
+   Dark, the offset loop has only the chain's offsets to null after PD falls. With 25 or 39 uA of average
+   photocurrent Cint must charge from the state that power-down leaves to the injection that nulls the
+   average, so the output takes longer to come back within 5 mV (design review finding 32). The bench runs
+   dark, at 25.2 uA and at 39 uA; the rows read the dark run, and the datasheet gives all three.
+
+Supply current in power-down with the trim set
+   The rows run at code 0. With TRIM at +-31 and PD high the trim decoder's gates leak, and the supply
+   current at fast_hot was 316 nA against a few nA at code 0 (the powerdown bench with the code set in a
+   copy of the deck, schematic), still under the 10 uA row. The datasheet gives it.

@@ -1,4 +1,4 @@
-"""Worst figure of each row at each corner, as an rst table, from a sign-off run's values.csv"""
+"""Worst figure of each row at each corner, as an rst or Markdown table, from a sign-off run's values.csv"""
 
 import argparse
 import csv
@@ -47,11 +47,31 @@ def table(values, corners, rows):
     return lines
 
 
+def markdown(values, corners, rows):
+    """Markdown table lines, as table() but for the datasheet: three significant figures."""
+    lines = ["| Row | Limit | " + " | ".join(corners) + " |", "|---|---|" + "---|" * len(corners)]
+    for name, limit, worst in rows:
+        points = sorted({point for row, _, point in values if row == name})
+        if not points:
+            raise MeasureError(f"no values of row {name}")
+        for point in points:
+            cells = []
+            for corner in corners:
+                found = values.get((name, corner, point))
+                if not found:
+                    raise MeasureError(f"row {name} has no value at {corner} {point}")
+                cells.append(f"{worst(found):.3g}")
+            label = name + (f" ({point})" if point else "")
+            lines.append(f"| {label} | {limit} | " + " | ".join(cells) + " |")
+    return lines
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("--values", required=True, help="spec/values.csv of the run")
     parser.add_argument("--row", action="append", required=True,
                         help="NAME:LIMIT:max or NAME:LIMIT:min, the worst being the greatest or the least value")
+    parser.add_argument("--markdown", action="store_true", help="a Markdown table rather than an rst list-table")
     arguments = parser.parse_args(argv)
     try:
         rows = []
@@ -62,7 +82,7 @@ def main(argv=None):
             rows.append((name, limit, max if side == "max" else min))
         values, corners = read_values(arguments.values)
         print(f"crossings_table: {len(values)} points at {len(corners)} corners", file=sys.stderr)
-        print("\n".join(table(values, corners, rows)))
+        print("\n".join((markdown if arguments.markdown else table)(values, corners, rows)))
     except MeasureError as error:
         print(f"error: {error}")
         return 1

@@ -290,6 +290,10 @@ def main(argv=None):
         if len(noise_lines) != 1:
             raise MeasureError("the front-end run printed no output_noise_v")
         output_noise = float(noise_lines[0].split("=")[1])
+        state_lines = [line for line in outputs["powered_down"].splitlines() if line.startswith("pd_state_v")]
+        if len(state_lines) != 1:
+            raise MeasureError("the powered-down run printed no pd_state_v")
+        pd_state = float(state_lines[0].split("=")[1])
 
         # fit the model and read the transistors' figures
         parameters = fit_parameters(folder)
@@ -342,6 +346,15 @@ def main(argv=None):
             print(f"settle_us = {settle_time(time, volts, prbs.LENGTH * unit) * 1e6:.6g}")
         except MeasureError as error:
             print(f"settle: no figure, {error}")
+
+        # the same after PD falls, from the Cint voltage that power-down leaves
+        settings["vd0"] = pd_state
+        print(f"pd_state_mv = {pd_state * 1e3:.6g}")
+        time, volts, _, _ = run_model(folder, "wake", dict(model, noise_rms=0.0), settings, times, currents, root)
+        try:
+            print(f"wake_settle_us = {settle_time(time, volts, prbs.LENGTH * unit) * 1e6:.6g}")
+        except MeasureError as error:
+            print(f"wake: no figure, {error}")
     except MeasureError as error:
         print(f"error: {error}")
         return 1

@@ -93,11 +93,30 @@ print output_noise_v
 """
 
 
+# The front end powered down: the Cint voltage that PD leaves for the wake-up, since
+# the power-down ties vctl and vref both to VSS (design review finding 27).
+POWERED_DOWN = HEAD + """\
+.include {root}/cells/frontend.spice
+Vdd VDD 0 {{vdd}}
+Ipd pdbias IN dc 0
+Xdut IN pdbias OUTP OUTN IBIAS VDD 0 0 0 0 0 0 0 VDD frontend
+
+.control
+set num_threads=1
+op
+let pd_state_v = v(xdut.vctl) - v(xdut.vref)
+print pd_state_v
+.endc
+.end
+"""
+
+
 def decks(header, netlist, root):
-    """{name: deck text} for the three runs, with absolute include paths."""
+    """{name: deck text} for the four runs, with absolute include paths."""
     fields = {"header": header, "netlist": netlist, "root": root}
     return {
         "small_signal": SMALL_SIGNAL.format(title="Model fit: small signal", **fields),
         "large_signal": LARGE_SIGNAL.format(title="Model fit: large signal", **fields),
         "front_end": FRONT_END.format(title="Model fit: the front end on transistors", **fields),
+        "powered_down": POWERED_DOWN.format(title="Model fit: the front end with PD high", **fields),
     }

@@ -39,3 +39,15 @@ def test_missing_corner_row_and_garbled_value_fail(tmp_path):
     path.write_text(VALUES + "trim_code_margin,tt cpd=255f,many,steps,schematic\n")
     with pytest.raises(MeasureError, match="unparsed record"):
         crossings_table.read_values(path)
+
+
+def test_markdown_table(tmp_path):
+    print("the same rows as a Markdown table with three significant figures")
+    path = tmp_path / "values.csv"
+    path.write_text(VALUES)
+    values, corners = crossings_table.read_values(path)
+    lines = crossings_table.markdown(values, corners, [("trimmed_ground_gain", "≤ -30", max)])
+    assert lines == ["| Row | Limit | slow_cold | tt |", "|---|---|---|---|",
+                     "| trimmed_ground_gain (cpd=255f) | ≤ -30 | -38.9 | -45.5 |"]
+    with pytest.raises(MeasureError, match="no values of row"):
+        crossings_table.markdown(values, corners, [("absent", "≤ 0", max)])
