@@ -289,3 +289,112 @@ follow; findings 26 and 27 concern the power-down.
        a floating bottom plate nor an on switch's gate. The trimmed supply gain to 100 MHz is -43.6 dB at
        worst, and -43.0 dB over 30 mismatch samples at tt, each trimmed afresh.
      - trim bench: trimmed_supply_gain, trimmed_supply_gain_mismatch
+
+Power-down and the loops not yet shown
+--------------------------------------
+
+Findings 21 and 22 are from the review of the second and third releases, findings 26 and 27 from the review
+of the plan. The figures in the last column are from the sign-off run in ``.ci/run`` on a clean clone of
+b4fa36e (core extracted, the other blocks as schematics).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 28
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 21
+     - The OTA's follower loops and the beta multiplier's loop had no bench, and a design note claimed step
+       overshoot under 4 % with nothing measuring it.
+     - minor
+     - The inner_loops bench breaks one follower loop at gatep and the bias core's loop at pgate by double
+       injection, in copies of the cells. Follower: 54.4 deg at worst (fast_cold), 59.7 deg at tt; bias
+       loop: 103 deg at worst (fast_cold). The design note now quotes the bench instead of the overshoot.
+     - inner_loops bench: follower_phase_margin, bias_loop_phase_margin (at least 50 deg, every corner)
+   * - 22
+     - The datasheet's "up to 39 uA" of average photocurrent had no run.
+     - minor
+     - The offset bench also runs at 39 uA at every corner: 0.89 mV of output offset at worst (slow_cold),
+       against the 5 mV of the offset row. The datasheet quotes 39 uA with that figure.
+     - offset bench: output_offset_max_average
+   * - 26
+     - Holding the start-up off in power-down by pgate alone lets its sense pair conduct, about 3 uA at tt.
+     - major
+     - A pfet gated by PD in series with the start-up's kick device. The supply current with PD high is
+       1.08 nA at tt and 4.67 nA at worst (fast_hot).
+     - powerdown bench: powerdown_current_typical, powerdown_current
+   * - 27
+     - Power-down would leave Cint's voltage to leakage, so that the loop wakes fully steered.
+     - minor
+     - vref and vctl are both pulled to VSS with PD high: the bench reads 0.004 to 0.014 mV of vctl - vref
+       with PD high. The model's wake-up starts from the powered-down operating point (0.1 to 0.7 uV) and
+       settles in 12.2 to 30.2 us, as from power-up; on transistors, OUTP - OUTN is back within 5 mV 24.8 us
+       (25.2 uA) and 30.6 us (39 uA) after PD falls at tt, 45.2 us at worst (slow_cold, 39 uA).
+     - powerdown bench (vctl_ref_pd_mv, offset_settle_*_us); model bench: model_wake_settling
+
+Review of the power-down change
+-------------------------------
+
+Before it landed, the power-down change (cells, benches, rows and the planted fault, as a diff against
+2f17663) was given to one reviewer with only the specification, the plan and the change. Each finding was
+answered in the change and is covered by the run or file named. The figures in the last column are from the
+sign-off run in ``.ci/run`` on a clean clone of b4fa36e unless another run is named.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 28
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 28
+     - The headers were in tia_pair's schematic but not in its drawing, so tia_pair's lvs would fail and the
+       front end's rows would run on an extracted core without them.
+     - major
+     - The headers are drawn (layout/tia_pair.py, 2 x 24 gates beside the resistor array, mirror images).
+     - ``signoff run signoff/tia_pair.toml``: drc and lvs passed
+   * - 29
+     - Some benches still instantiated the cells without the new PD port.
+     - major
+     - Every bench, block bench and model deck now ties PD low.
+     - every bench runs in the sign-off; ngspice stops on a port count that does not match, which fails the
+       bench's rows
+   * - 30
+     - New files of the change (the powerdown bench, the inner_loops bench and its test, the planted fault)
+       were untracked and would not have landed with it.
+     - major
+     - They are in the commit of the change (30bb83e).
+     - ``.ci/run`` on a clean clone
+   * - 31
+     - The bench timed IBIAS's wake-up against its own value at the end of the run, so a bias core that woke
+       into another state, or not at all, would pass.
+     - major
+     - The bench times IBIAS against its value before PD rose and prints 120 us, the whole window, when IBIAS
+       is not back within 10 % of it. IBIAS is back in 2.98 to 4.89 us at the five corners. The planted
+       fault startup_pd_gate_inverted reads 120 us (IBIAS at 8.7 uA) and fails ibias_wake.
+     - powerdown bench: ibias_wake; fault startup_pd_gate_inverted
+   * - 32
+     - The bench ran dark only, where the offset loop has little to do after PD falls; with light Cint must
+       charge to the injection that nulls the average.
+     - minor
+     - The bench also runs at 25.2 uA and 39 uA, and the datasheet gives the three wake-up times at each
+       corner: under 0.1 us dark, 17.6 to 34.3 us at 25.2 uA and 21.1 to 45.2 us at 39 uA.
+     - powerdown bench (offset_settle_dark_us, offset_settle_25ua_us, offset_settle_39ua_us); datasheet,
+       Power-down
+   * - 33
+     - PD has no pull in the front end, so a pin left floating leaves the front end's state to leakage and
+       coupling.
+     - minor
+     - No pull was added. The pin tables of the README and the datasheet say that PD is static and must be
+       driven from power-up, and the bring-up says to hold it low.
+     - README and datasheet (pins, bring-up); no bench
+   * - 34
+     - A comment in the change gave a wrong value for Cint.
+     - minor
+     - The comment gives 12.7 pF, the cell's value.
+     - cells/offset_loop.spice, read

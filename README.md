@@ -36,6 +36,7 @@ IBIAS sink for the next stage.
 | TRIM[5:0] | input | static trim code, 1.8 V logic: TRIM5 high adds capacitance on the photodiode's side (IN), low on the dummy's; TRIM4 to TRIM0 switch in 16, 8, 4, 2 and 1 units of 3.4 to 5.6 fF; 0 switches nothing in |
 | OUTP, OUTN | output | differential output, OUTP - OUTN rises with light; drives one post-amplifier-sized stage |
 | IBIAS | output | 20 uA current sink for the next stage |
+| PD | input | power-down, 1.8 V logic, high = off: stops every current of the front end (see Power-down); static, and driven from power-up, since the front end has no pull on it |
 | VDD | supply | 1.71 to 1.89 V |
 | VSS | supply | ground |
 
@@ -43,14 +44,14 @@ IBIAS sink for the next stage.
 
 | Cell | File | Contents |
 |---|---|---|
-| tia_pair | cells/tia_pair.spice, layout/tia_pair.py | main and dummy TIAs (nfet_01v8 M1, res_high_po RD and RF), dummy 0.3 pF MIM to PDREF, degenerated injection pair and its tail, two trim banks of 31 MIM units switched to PDREF by pfets, their decoder and two RC filters; drawn |
+| tia_pair | cells/tia_pair.spice, layout/tia_pair.py | main and dummy TIAs (nfet_01v8 M1, res_high_po RD and RF), dummy 0.3 pF MIM to PDREF, degenerated injection pair and its tail, two trim banks of 31 MIM units switched to PDREF by pfets, their decoder and two RC filters, a pfet header gated by PD above each RD; drawn |
 | postamp | cells/postamp.spice | nfet_01v8_lvt differential pair, res_high_po loads, 1 mA tail |
-| offset_loop | cells/offset_loop.spice | res_high_po pre-filter, OTA with a mirrored output stage, 12.7 pF Cint from vctl to vref |
-| bias | cells/bias.spice | weak-inversion beta multiplier, start-up, RC-filtered vbn and vref, IBIAS sink |
+| offset_loop | cells/offset_loop.spice | res_high_po pre-filter, OTA with a mirrored output stage, 12.7 pF Cint from vctl to vref, an nfet that pulls vctl to VSS with PD high |
+| bias | cells/bias.spice | weak-inversion beta multiplier, start-up with a PD pfet in series with its kick device, RC-filtered vbn and vref, IBIAS sink; PD stops the core and pulls vbn, vref and IBIAS's gate off |
 | frontend | cells/frontend.spice | top level; straps the TIA loops and the OTA output to vctl |
 
 The core, tia_pair, is drawn by `layout/tia_pair.py` with klayout.db into `build/gds/tia_pair.gds` (`make
-layout`), 75.0 um by 101.3 um, from the shapes of `layout/draw.py`. The main and dummy M1 fingers are
+layout`), 75.0 um by 103.0 um, from the shapes of `layout/draw.py`. The main and dummy M1 fingers are
 interleaved in one common-centroid row with shorted end fingers, RD and RF of both sides share one resistor
 array in common centroid with dummy stripes at its ends, the injection pair is interleaved, and inp and inn
 leave the core as mirror images. The two trim banks are mirror images about the pair's axis, each unit beside
@@ -76,53 +77,60 @@ the four blocks are still schematics. ground_gain is the project's own row; it i
 fast corners and stays in `signoff/pending` (see doc/design_review.rst, finding 14).
 
 <!-- results: begin -->
-Written by `python3 scripts/readme_table.py` from the spec/table.md of `signoff run signoff/gustia.toml, in .ci/run on a clean clone of 4a25908`.
+Written by `python3 scripts/readme_table.py` from the spec/table.md of `signoff run signoff/gustia.toml, in .ci/run on a clean clone of b4fa36e`.
 
 | Row | Source | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|---|
-| differential transimpedance at 10 MHz | tia_pair extracted; postamp, offset_loop, bias schematic | at least 66 | 75.179 | dBOhm | fast_hot | 75.179 | 79.094 | met on the schematic |
-| -3 dB bandwidth of the differential transimpedance | tia_pair extracted; postamp, offset_loop, bias schematic | at least 350 | 565.54 | MHz | slow_hot | 565.54 | 805.05 | met on the schematic |
-| TIA loop phase margin, main and dummy | tia_pair extracted; postamp, offset_loop, bias schematic | at least 50 | 83.52 | deg | slow_cold | 83.52 | 92.702 | met on the schematic |
-| offset-cancellation loop phase margin | tia_pair extracted; postamp, offset_loop, bias schematic | at least 60 | 75.531 | deg | slow_cold | 75.531 | 78.543 | met on the schematic |
-| supply to differential output, worst from 1 kHz to 100 MHz | tia_pair extracted; postamp, offset_loop, bias schematic | at most -20 | -33.694 | dB | slow_hot | -48.797 | -33.694 | met on the schematic |
-| supply to differential output, every mismatch sample | tia_pair extracted; postamp, offset_loop, bias schematic | at most -20 | -43.366 | dB | tt sample 2 | -51.026 | -43.366 | met on the schematic |
-| supply to differential output, stretch | tia_pair extracted; postamp, offset_loop, bias schematic | at most -30 | -33.694 | dB | slow_hot | -48.797 | -33.694 | met on the schematic (stretch) |
-| untrimmed differential output offset from the operating point | tia_pair extracted; postamp, offset_loop, bias schematic | at most 5 | 2.6167 | mV | tt sample 21 | 0.024037 | 2.6167 | met on the schematic |
-| input-referred noise current, output noise to 500 MHz over midband transimpedance | tia_pair extracted; postamp, offset_loop, bias schematic | at most 200 | 123.05 | nA | tt | 123.05 | 123.05 | met on the schematic |
-| input-referred noise current, stretch | tia_pair extracted; postamp, offset_loop, bias schematic | at most 150 | 123.05 | nA | tt | 123.05 | 123.05 | met on the schematic (stretch) |
-| supply power from a transient | tia_pair extracted; postamp, offset_loop, bias schematic | at most 9 | 6.0838 | mW | tt | 6.0838 | 6.0838 | met on the schematic |
-| eye opening about 0 V, share of Ipp x 1995 Ohm, worst of 10 and 50 uA patterns | tia_pair extracted; postamp, offset_loop, bias schematic | at least 70 | 355.43 | % | tt | 355.43 | 372.2 | met on the schematic |
-| eye opening about 0 V, share of Ipp x 1995 Ohm, worst of 10 and 50 uA patterns | tia_pair extracted; postamp, offset_loop, bias schematic | at least 70 | 276.03 | % | fast_cold | 276.03 | 448.61 | met on the schematic |
+| differential transimpedance at 10 MHz | tia_pair extracted; postamp, offset_loop, bias schematic | at least 66 | 75.183 | dBOhm | fast_hot | 75.183 | 79.091 | met on the schematic |
+| -3 dB bandwidth of the differential transimpedance | tia_pair extracted; postamp, offset_loop, bias schematic | at least 350 | 567.09 | MHz | slow_hot | 567.09 | 810.46 | met on the schematic |
+| TIA loop phase margin, main and dummy | tia_pair extracted; postamp, offset_loop, bias schematic | at least 50 | 83.175 | deg | slow_cold | 83.175 | 92.401 | met on the schematic |
+| offset-cancellation loop phase margin | tia_pair extracted; postamp, offset_loop, bias schematic | at least 60 | 75.529 | deg | slow_cold | 75.529 | 78.538 | met on the schematic |
+| supply to differential output, worst from 1 kHz to 100 MHz | tia_pair extracted; postamp, offset_loop, bias schematic | at most -20 | -33.481 | dB | slow_hot | -48.794 | -33.481 | met on the schematic |
+| supply to differential output, every mismatch sample | tia_pair extracted; postamp, offset_loop, bias schematic | at most -20 | -44.445 | dB | tt sample 30 | -50.482 | -44.445 | met on the schematic |
+| supply to differential output, stretch | tia_pair extracted; postamp, offset_loop, bias schematic | at most -30 | -33.481 | dB | slow_hot | -48.794 | -33.481 | met on the schematic (stretch) |
+| untrimmed differential output offset from the operating point | tia_pair extracted; postamp, offset_loop, bias schematic | at most 5 | 3.5873 | mV | tt sample 27 | 0.0079047 | 3.5873 | met on the schematic |
+| input-referred noise current, output noise to 500 MHz over midband transimpedance | tia_pair extracted; postamp, offset_loop, bias schematic | at most 200 | 123.37 | nA | tt | 123.37 | 123.37 | met on the schematic |
+| input-referred noise current, stretch | tia_pair extracted; postamp, offset_loop, bias schematic | at most 150 | 123.37 | nA | tt | 123.37 | 123.37 | met on the schematic (stretch) |
+| supply power from a transient | tia_pair extracted; postamp, offset_loop, bias schematic | at most 9 | 5.9749 | mW | tt | 5.9749 | 5.9749 | met on the schematic |
+| eye opening about 0 V, share of Ipp x 1995 Ohm, worst of 10 and 50 uA patterns | tia_pair extracted; postamp, offset_loop, bias schematic | at least 70 | 355.41 | % | tt | 355.41 | 372.23 | met on the schematic |
+| eye opening about 0 V, share of Ipp x 1995 Ohm, worst of 10 and 50 uA patterns | tia_pair extracted; postamp, offset_loop, bias schematic | at least 70 | 276.21 | % | fast_cold | 276.21 | 448.46 | met on the schematic |
 | bias reference current after fast and slow supply ramps | tia_pair extracted; postamp, offset_loop, bias schematic | at least 10, at most 40 | 14.757 | uA | slow_cold | 14.757 | 26.474 | met on the schematic |
-| model bandwidth against the transistors at the same corner | model | at most 10 | 2.5704 | % | slow_hot | 0.52647 | 2.5704 | met on the schematic |
-| long PRBS7 eye from the model, recorded | model | no limit | 326.71 | % | tt | 247.35 | 419.15 | measured on the schematic (stretch) |
+| model bandwidth against the transistors at the same corner | model | at most 10 | 2.545 | % | slow_hot | 0.50767 | 2.545 | met on the schematic |
+| long PRBS7 eye from the model, recorded | model | no limit | 326.51 | % | tt | 247.47 | 419.08 | measured on the schematic (stretch) |
 | offset-loop settling after power-up with data, from the model, recorded | model | no limit | 19.803 | us | tt | 12.249 | 30.215 | measured on the schematic (stretch) |
-| OUTP - OUTN against the chip's ground moving against the board, 1 kHz to 100 MHz, dark and at 25 uA average | tia_pair extracted; postamp, offset_loop, bias schematic | at most -20 | -13.006 | dB | slow_hot | -57.669 | -13.006 | missed on the schematic |
-| -3 dB bandwidth with the core extracted, before the integrator's pad on IN | tia_pair extracted; postamp, offset_loop, bias schematic | at least 420 | 565.54 | MHz | slow_hot | 565.54 | 805.05 | met on the schematic |
-| -3 dB bandwidth with all 31 trim units on the main (31) or the dummy (-31) input | tia_pair extracted; postamp, offset_loop, bias schematic | at least 420 | 483.5 | MHz | slow_hot code=31 | 483.5 | 806.51 | met on the schematic |
-| input-referred noise current with all 31 trim units on either input (the plan's budget) | tia_pair extracted; postamp, offset_loop, bias schematic | at most 130 | 123.99 | nA | tt code=31 | 123.98 | 123.99 | met on the schematic |
-| trimmed: OUTP - OUTN against the chip's ground moving, 1 kHz to 100 MHz | tia_pair extracted; postamp, offset_loop, bias schematic | at most -30 | -39.777 | dB | slow_hot cpd=255f | -58.199 | -39.777 | met on the schematic |
-| trimmed: OUTP - OUTN against the chip's ground moving, 100 MHz to 1 GHz | tia_pair extracted; postamp, offset_loop, bias schematic | at most -20 | -16.989 | dB | slow_cold cpd=255f | -32.257 | -16.989 | missed on the schematic |
-| trimmed: supply to OUTP - OUTN, 1 kHz to 100 MHz | tia_pair extracted; postamp, offset_loop, bias schematic | at most -40 | -43.562 | dB | slow_cold cpd=255f | -49.904 | -43.562 | met on the schematic |
-| trimmed: supply to OUTP - OUTN, 100 MHz to 1 GHz | tia_pair extracted; postamp, offset_loop, bias schematic | at most -30 | -33.764 | dB | slow_cold cpd=255f | -50.76 | -33.764 | met on the schematic |
-| trimmed: supply to OUTP - OUTN, 1 kHz to 100 MHz, every mismatch sample, each trimmed afresh | tia_pair extracted; postamp, offset_loop, bias schematic | at most -40 | -43.047 | dB | tt cpd=255f sample 2 | -51.73 | -43.047 | met on the schematic |
+| OUTP - OUTN against the chip's ground moving against the board, 1 kHz to 100 MHz, dark and at 25 uA average | tia_pair extracted; postamp, offset_loop, bias schematic | at most -20 | -13.005 | dB | slow_hot | -57.461 | -13.005 | missed on the schematic |
+| -3 dB bandwidth with the core extracted, before the integrator's pad on IN | tia_pair extracted; postamp, offset_loop, bias schematic | at least 420 | 567.09 | MHz | slow_hot | 567.09 | 810.46 | met on the schematic |
+| -3 dB bandwidth with all 31 trim units on the main (31) or the dummy (-31) input | tia_pair extracted; postamp, offset_loop, bias schematic | at least 420 | 485.21 | MHz | slow_hot code=31 | 485.21 | 811.75 | met on the schematic |
+| input-referred noise current with all 31 trim units on either input (the plan's budget) | tia_pair extracted; postamp, offset_loop, bias schematic | at most 130 | 124.34 | nA | tt code=31 | 124.33 | 124.34 | met on the schematic |
+| trimmed: OUTP - OUTN against the chip's ground moving, 1 kHz to 100 MHz | tia_pair extracted; postamp, offset_loop, bias schematic | at most -30 | -39.741 | dB | slow_hot cpd=255f | -58.008 | -39.741 | met on the schematic |
+| trimmed: OUTP - OUTN against the chip's ground moving, 100 MHz to 1 GHz | tia_pair extracted; postamp, offset_loop, bias schematic | at most -20 | -16.86 | dB | slow_cold cpd=255f | -32.319 | -16.86 | missed on the schematic |
+| trimmed: supply to OUTP - OUTN, 1 kHz to 100 MHz | tia_pair extracted; postamp, offset_loop, bias schematic | at most -40 | -43.522 | dB | slow_cold cpd=255f | -49.904 | -43.522 | met on the schematic |
+| trimmed: supply to OUTP - OUTN, 100 MHz to 1 GHz | tia_pair extracted; postamp, offset_loop, bias schematic | at most -30 | -33.045 | dB | slow_cold cpd=255f | -48.103 | -33.045 | met on the schematic |
+| trimmed: supply to OUTP - OUTN, 1 kHz to 100 MHz, every mismatch sample, each trimmed afresh | tia_pair extracted; postamp, offset_loop, bias schematic | at most -40 | -44.141 | dB | tt cpd=255f sample 30 | -50.911 | -44.141 | met on the schematic |
 | steps between the code found and the nearer end of the range | tia_pair extracted; postamp, offset_loop, bias schematic | at least 1 | 5 | steps | fast_cold cpd=345f | 5 | 31 | met on the schematic |
-| offset-loop unity-gain frequency of the model, fitted from the blocks at the corner | model | at least 5, at most 100 | 32.331 | kHz | slow_hot | 32.331 | 69.552 | met on the schematic |
+| supply current with PD high, from a transient | tia_pair extracted; postamp, offset_loop, bias schematic | at most 1000 | 1.0826 | nA | tt | 1.0826 | 1.0826 | met on the schematic |
+| supply current with PD high, from a transient, every corner | tia_pair extracted; postamp, offset_loop, bias schematic | at most 10000 | 4.6734 | nA | fast_hot | 0.85954 | 4.6734 | met on the schematic |
+| time after PD falls until IBIAS stays within 10 % of its settled value | tia_pair extracted; postamp, offset_loop, bias schematic | at most 10 | 4.8881 | us | slow_cold | 2.9777 | 4.8881 | met on the schematic |
+| phase margin of the OTA's follower loop, broken at gatep by double injection | tia_pair extracted; postamp, offset_loop, bias schematic | at least 50 | 54.445 | deg | fast_cold | 54.445 | 63.8 | met on the schematic |
+| phase margin of the bias core's loop, broken at pgate by double injection | tia_pair extracted; postamp, offset_loop, bias schematic | at least 50 | 103.13 | deg | fast_cold | 103.13 | 106.64 | met on the schematic |
+| differential output offset from the operating point at 39 uA average, every corner | tia_pair extracted; postamp, offset_loop, bias schematic | at most 5 | 0.8948 | mV | slow_cold | 0.24159 | 0.8948 | met on the schematic |
+| offset-loop unity-gain frequency of the model, fitted from the blocks at the corner | model | at least 5, at most 100 | 32.319 | kHz | slow_hot | 32.319 | 69.596 | met on the schematic |
+| offset-loop settling with data after PD falls, from the model started at the powered-down Cint voltage, recorded | model | no limit | 19.803 | us | tt | 12.249 | 30.215 | measured on the schematic (stretch) |
 <!-- results: end -->
 
 The drawn core also has its own sign-off, `signoff/tia_pair.toml` (DRC in KLayout's deck and Magic's full
 rules, LVS in Magic and netgen, extraction), with rows on its block bench alone:
 
 <!-- results tia_pair: begin -->
-Written by `python3 scripts/readme_table.py` from the spec/table.md of `signoff run signoff/tia_pair.toml, in .ci/run on a clean clone of 4a25908`.
+Written by `python3 scripts/readme_table.py` from the spec/table.md of `signoff run signoff/tia_pair.toml, in .ci/run on a clean clone of b4fa36e`.
 
 | Row | Source | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|---|
-| main minus dummy output against VDD, equal MIMs on both inputs, 1 kHz to 1 GHz, extracted core | tia_pair extracted | at most -50 | -55.694 | dB | slow_cold | -60.091 | -55.694 | met |
+| main minus dummy output against VDD, equal MIMs on both inputs, 1 kHz to 1 GHz, extracted core | tia_pair extracted | at most -50 | -54.336 | dB | slow_cold | -58.282 | -54.336 | met |
 | capacitance added by all 31 units on the smaller side, extracted core | tia_pair extracted | at least 90 | 95.396 | fF | fast_hot | 95.396 | 159.7 | met |
 | capacitance added by one unit on either input, extracted core | tia_pair extracted | at most 6 | 5.6433 | fF | slow_cold | 3.418 | 5.6433 | met |
-| main TIA loop phase margin, extracted core | tia_pair extracted | at least 50 | 81.303 | deg | slow_cold | 81.303 | 91.667 | met |
-| dummy TIA loop phase margin, extracted core | tia_pair extracted | at least 50 | 81.299 | deg | slow_cold | 81.299 | 91.663 | met |
+| main TIA loop phase margin, extracted core | tia_pair extracted | at least 50 | 80.937 | deg | slow_cold | 80.937 | 91.363 | met |
+| dummy TIA loop phase margin, extracted core | tia_pair extracted | at least 50 | 80.93 | deg | slow_cold | 80.93 | 91.357 | met |
 | distance between the centroids of the main and dummy M1 fingers | tia_pair extracted | at most 0.1 | 0 | um | tt | 0 | 0 | met |
 | distance between the centroids of the main and dummy RD stripes | tia_pair extracted | at most 0.1 | 0 | um | tt | 0 | 0 | met |
 | distance between the centroids of the main and dummy RF stripes | tia_pair extracted | at most 0.1 | 0 | um | tt | 0 | 0 | met |
@@ -156,13 +164,15 @@ One bench at one corner, while designing:
 | ac | tz_dbohm at 10 MHz, bw_mhz, low_cutoff_khz, dark and at 25 uA average; at the trim code that a row sets (`code`, 0 otherwise) |
 | loop | tia_pm_deg (main and dummy), offset_pm_deg, by double injection; only falling unity crossings count |
 | psrr | supply_gain_db (VDD alone) and ground_gain_db (the chip's ground and VDD against the board) from 1 kHz to 100 MHz, vref_ripple_db, vbn_ripple_db, dark and at 25 uA |
-| offset | offset_mv and vctl_ref_mv from the operating point, dark and at 25 uA |
+| offset | offset_mv and vctl_ref_mv from the operating point, dark and at 25 uA; max_average_offset_mv at 39 uA, the largest average that the datasheet quotes |
 | noise | noise_na, output noise integrated from 1 kHz to 500 MHz over the transimpedance at 10 MHz, at the trim code that a row sets |
 | trim | trim_code found as a bring-up would (1.8 V, 27 C), then ground_gain_db and supply_gain_db to 100 MHz, ground_gain_1g_db and supply_gain_1g_db from 100 MHz to 1 GHz, and code_margin, with the code held at the corner, for a photodiode of 0.255, 0.3 or 0.345 pF (`gustia/trim.py`) |
 | power | power_mw, mean supply power of a transient at 25 uA |
 | prbs | eye_pct and mean_mv of PRBS7 at 10 and 50 uA peak to peak (`gustia/eye.py`) |
 | startup | iref_ua, the IBIAS current after 1 us and 1 ms supply ramps |
-| model | bw_error_pct, eye_pct (long PRBS7 with noise, 10 and 50 uA), settle_us, loop_unity_khz, and the fitted parameters (`gustia/model.py`) |
+| powerdown | one transient each dark, at 25.2 uA and at 39 uA: PD rises at 20 us and falls at 80 us; idd_pd_na (supply current with PD high, dark), ibias_wake_us (time after PD falls until IBIAS stays within 10 % of its value before PD rose; 120 us if it never does), vctl_ref_pd_mv, and offset_settle_dark_us, offset_settle_25ua_us, offset_settle_39ua_us (until OUTP - OUTN stays within 5 mV) |
+| inner_loops | follower_pm_deg (one of the OTA's follower loops, broken at gatep) and bias_pm_deg (the bias core's loop, broken at pgate), by double injection in copies of the cells (`gustia/inner_loops.py`) |
+| model | bw_error_pct, eye_pct (long PRBS7 with noise, 10 and 50 uA), settle_us, wake_settle_us, pd_state_mv, loop_unity_khz, and the fitted parameters (`gustia/model.py`) |
 
 ## The real-number model
 
@@ -181,9 +191,11 @@ the blocks, wired as in the front end with tia_pair extracted: the TIA pair and 
 sweep, the offset loop's integrator from the same sweep with the loop opened above a few microhertz, and the
 limits, the injection pair and the OTA's current from DC sweeps. It also runs the whole front end on
 transistors for the bandwidth that the model must match and for the input-referred noise, which the model adds
-as seeded white samples. It then runs the model three times: a 1 uA step (bandwidth), 110 periods of PRBS7 at
-10 and 50 uA peak to peak with noise (eye), and power-up with the 50 uA pattern from a discharged Cint
-(settling of the period average to within 1 mV). Run it alone at one corner, for long patterns without the
+as seeded white samples, and the front end's operating point with PD high for the voltage that power-down
+leaves on Cint (pd_state_mv; power-down ties vctl and vref both to VSS). It then runs the model four times: a
+1 uA step (bandwidth), 110 periods of PRBS7 at 10 and 50 uA peak to peak with noise (eye), power-up with the
+50 uA pattern from a discharged Cint, and the same after PD falls, from the powered-down Cint voltage
+(settling of the period average to within 1 mV: settle_us and wake_settle_us). Run it alone at one corner, for long patterns without the
 transistor benches:
 
     make model CORNER=tt
@@ -204,6 +216,8 @@ start of the transient. Three periods are simulated and the last two are measure
 
 ## Bring-up
 
+Hold PD low from power-up; high powers the front end down (see the datasheet's Power-down).
+
 1. Check the bias first: IBIAS should sink 14 to 28 uA (startup bench, every corner), and the supply current
    should be near 3.4 mA at 1.8 V (power bench at tt).
 2. Check the output level: with no light, OUTP and OUTN sit near VDD - 0.23 V and within a few mV of each
@@ -219,7 +233,7 @@ start of the transient. Three periods are simulated and the last two are measure
    holds over supply and temperature. If OUTP - OUTN follows the tone strongly at every code, PDREF is open
    or tied elsewhere.
 
-The trim bench finds these codes (`signoff run` in `.ci/run` on a clean clone of 4a25908, PDREF at both
+The trim bench finds these codes (`signoff run` in `.ci/run` on clean clones of 4a25908 and b4fa36e, PDREF at both
 ends of its range):
 
 | Corner | 0.255 pF | 0.3 pF | 0.345 pF |
@@ -231,8 +245,8 @@ ends of its range):
 ## Documents
 
 - `doc/datasheet.md`: the user's datasheet, with every figure, its source and its curves.
-- `doc/design_review.rst`: the reviews of the architecture, of the first cut and of the PDREF pin, with the
-  test or run that covers each finding.
+- `doc/design_review.rst`: the reviews of the architecture, of the first cut, of the PDREF pin, of the trim
+  and of the power-down, with the test or run that covers each finding.
 - `doc/crossings.rst`, `doc/mismatch.md`: the crossing corners and the 300-seed mismatch run.
 - `doc/design_notes.rst`: failures met during design, with cause and fix.
 - `signoff/pending`: every row not yet met and every part not yet built, with its reason.

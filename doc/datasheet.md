@@ -17,6 +17,7 @@ stage.
 | TRIM[5:0] | input | static trim code, 1.8 V logic (see Trim). TRIM5 high puts the units on the photodiode's side (IN), low on the dummy's; TRIM4 to TRIM0 switch in 16, 8, 4, 2 and 1 units; 0 switches nothing in |
 | OUTP, OUTN | output | differential output, rising with light; drives one post-amplifier-sized stage |
 | IBIAS | output | current sink for the next stage, 20 uA at typical |
+| PD | input | power-down, static, 1.8 V logic: high stops every current of the front end (see Power-down); the front end has no pull on it, so drive it from power-up |
 | VDD | supply | 1.71 to 1.89 V |
 | VSS | supply | ground |
 
@@ -29,7 +30,8 @@ stage.
 | Photodiode | 0.255 to 0.345 pF, cathode on a clean bias | the trim takes up its difference from the dummy's MIM |
 | PDREF, the photodiode's bias | 1.2 V to VDD - 0.3 V | the trim bench runs at both ends; above this range an off trim switch's gate is less than 0.3 V above its source, which no bench covers |
 | Data | PRBS7 at 622.08 Mb/s, 10 to 50 uA peak to peak | edges of 150 ps in the benches |
-| Average photocurrent | up to 39 uA | the injection pair steers 39 to 58 uA at +-0.3 V of vctl - vref over the locked and crossing corners (doc/crossings.rst) |
+| Average photocurrent | up to 39 uA | the offset bench at 39 uA leaves at most 0.9 mV of output offset at the five corners (output_offset_max_average, slow_cold); the injection pair steers 39 to 58 uA at +-0.3 V of vctl - vref over the locked and crossing corners (doc/crossings.rst) |
+| PD | low to run, high to power down | static; hold it low from power-up |
 | Output load | one post-amplifier input pair (nfet_01v8_lvt, W = 96 um) and its wiring | |
 | IBIAS load | a diode-connected pfet_01v8 to VDD | 14.8 to 26.5 uA over the corners |
 
@@ -46,52 +48,59 @@ wire loads, or the real-number model fitted from those netlists at the same corn
 says "on the schematic" because three of the four blocks are still schematics.
 
 <!-- results: begin -->
-Written by `python3 scripts/readme_table.py` from the spec/table.md of `signoff run signoff/gustia.toml, in .ci/run on a clean clone of 4a25908`.
+Written by `python3 scripts/readme_table.py` from the spec/table.md of `signoff run signoff/gustia.toml, in .ci/run on a clean clone of b4fa36e`.
 
 | Row | Source | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|---|
-| differential transimpedance at 10 MHz | tia_pair extracted; postamp, offset_loop, bias schematic | at least 66 | 75.179 | dBOhm | fast_hot | 75.179 | 79.094 | met on the schematic |
-| -3 dB bandwidth of the differential transimpedance | tia_pair extracted; postamp, offset_loop, bias schematic | at least 350 | 565.54 | MHz | slow_hot | 565.54 | 805.05 | met on the schematic |
-| TIA loop phase margin, main and dummy | tia_pair extracted; postamp, offset_loop, bias schematic | at least 50 | 83.52 | deg | slow_cold | 83.52 | 92.702 | met on the schematic |
-| offset-cancellation loop phase margin | tia_pair extracted; postamp, offset_loop, bias schematic | at least 60 | 75.531 | deg | slow_cold | 75.531 | 78.543 | met on the schematic |
-| supply to differential output, worst from 1 kHz to 100 MHz | tia_pair extracted; postamp, offset_loop, bias schematic | at most -20 | -33.694 | dB | slow_hot | -48.797 | -33.694 | met on the schematic |
-| supply to differential output, every mismatch sample | tia_pair extracted; postamp, offset_loop, bias schematic | at most -20 | -43.366 | dB | tt sample 2 | -51.026 | -43.366 | met on the schematic |
-| supply to differential output, stretch | tia_pair extracted; postamp, offset_loop, bias schematic | at most -30 | -33.694 | dB | slow_hot | -48.797 | -33.694 | met on the schematic (stretch) |
-| untrimmed differential output offset from the operating point | tia_pair extracted; postamp, offset_loop, bias schematic | at most 5 | 2.6167 | mV | tt sample 21 | 0.024037 | 2.6167 | met on the schematic |
-| input-referred noise current, output noise to 500 MHz over midband transimpedance | tia_pair extracted; postamp, offset_loop, bias schematic | at most 200 | 123.05 | nA | tt | 123.05 | 123.05 | met on the schematic |
-| input-referred noise current, stretch | tia_pair extracted; postamp, offset_loop, bias schematic | at most 150 | 123.05 | nA | tt | 123.05 | 123.05 | met on the schematic (stretch) |
-| supply power from a transient | tia_pair extracted; postamp, offset_loop, bias schematic | at most 9 | 6.0838 | mW | tt | 6.0838 | 6.0838 | met on the schematic |
-| eye opening about 0 V, share of Ipp x 1995 Ohm, worst of 10 and 50 uA patterns | tia_pair extracted; postamp, offset_loop, bias schematic | at least 70 | 355.43 | % | tt | 355.43 | 372.2 | met on the schematic |
-| eye opening about 0 V, share of Ipp x 1995 Ohm, worst of 10 and 50 uA patterns | tia_pair extracted; postamp, offset_loop, bias schematic | at least 70 | 276.03 | % | fast_cold | 276.03 | 448.61 | met on the schematic |
+| differential transimpedance at 10 MHz | tia_pair extracted; postamp, offset_loop, bias schematic | at least 66 | 75.183 | dBOhm | fast_hot | 75.183 | 79.091 | met on the schematic |
+| -3 dB bandwidth of the differential transimpedance | tia_pair extracted; postamp, offset_loop, bias schematic | at least 350 | 567.09 | MHz | slow_hot | 567.09 | 810.46 | met on the schematic |
+| TIA loop phase margin, main and dummy | tia_pair extracted; postamp, offset_loop, bias schematic | at least 50 | 83.175 | deg | slow_cold | 83.175 | 92.401 | met on the schematic |
+| offset-cancellation loop phase margin | tia_pair extracted; postamp, offset_loop, bias schematic | at least 60 | 75.529 | deg | slow_cold | 75.529 | 78.538 | met on the schematic |
+| supply to differential output, worst from 1 kHz to 100 MHz | tia_pair extracted; postamp, offset_loop, bias schematic | at most -20 | -33.481 | dB | slow_hot | -48.794 | -33.481 | met on the schematic |
+| supply to differential output, every mismatch sample | tia_pair extracted; postamp, offset_loop, bias schematic | at most -20 | -44.445 | dB | tt sample 30 | -50.482 | -44.445 | met on the schematic |
+| supply to differential output, stretch | tia_pair extracted; postamp, offset_loop, bias schematic | at most -30 | -33.481 | dB | slow_hot | -48.794 | -33.481 | met on the schematic (stretch) |
+| untrimmed differential output offset from the operating point | tia_pair extracted; postamp, offset_loop, bias schematic | at most 5 | 3.5873 | mV | tt sample 27 | 0.0079047 | 3.5873 | met on the schematic |
+| input-referred noise current, output noise to 500 MHz over midband transimpedance | tia_pair extracted; postamp, offset_loop, bias schematic | at most 200 | 123.37 | nA | tt | 123.37 | 123.37 | met on the schematic |
+| input-referred noise current, stretch | tia_pair extracted; postamp, offset_loop, bias schematic | at most 150 | 123.37 | nA | tt | 123.37 | 123.37 | met on the schematic (stretch) |
+| supply power from a transient | tia_pair extracted; postamp, offset_loop, bias schematic | at most 9 | 5.9749 | mW | tt | 5.9749 | 5.9749 | met on the schematic |
+| eye opening about 0 V, share of Ipp x 1995 Ohm, worst of 10 and 50 uA patterns | tia_pair extracted; postamp, offset_loop, bias schematic | at least 70 | 355.41 | % | tt | 355.41 | 372.23 | met on the schematic |
+| eye opening about 0 V, share of Ipp x 1995 Ohm, worst of 10 and 50 uA patterns | tia_pair extracted; postamp, offset_loop, bias schematic | at least 70 | 276.21 | % | fast_cold | 276.21 | 448.46 | met on the schematic |
 | bias reference current after fast and slow supply ramps | tia_pair extracted; postamp, offset_loop, bias schematic | at least 10, at most 40 | 14.757 | uA | slow_cold | 14.757 | 26.474 | met on the schematic |
-| model bandwidth against the transistors at the same corner | model | at most 10 | 2.5704 | % | slow_hot | 0.52647 | 2.5704 | met on the schematic |
-| long PRBS7 eye from the model, recorded | model | no limit | 326.71 | % | tt | 247.35 | 419.15 | measured on the schematic (stretch) |
+| model bandwidth against the transistors at the same corner | model | at most 10 | 2.545 | % | slow_hot | 0.50767 | 2.545 | met on the schematic |
+| long PRBS7 eye from the model, recorded | model | no limit | 326.51 | % | tt | 247.47 | 419.08 | measured on the schematic (stretch) |
 | offset-loop settling after power-up with data, from the model, recorded | model | no limit | 19.803 | us | tt | 12.249 | 30.215 | measured on the schematic (stretch) |
-| OUTP - OUTN against the chip's ground moving against the board, 1 kHz to 100 MHz, dark and at 25 uA average | tia_pair extracted; postamp, offset_loop, bias schematic | at most -20 | -13.006 | dB | slow_hot | -57.669 | -13.006 | missed on the schematic |
-| -3 dB bandwidth with the core extracted, before the integrator's pad on IN | tia_pair extracted; postamp, offset_loop, bias schematic | at least 420 | 565.54 | MHz | slow_hot | 565.54 | 805.05 | met on the schematic |
-| -3 dB bandwidth with all 31 trim units on the main (31) or the dummy (-31) input | tia_pair extracted; postamp, offset_loop, bias schematic | at least 420 | 483.5 | MHz | slow_hot code=31 | 483.5 | 806.51 | met on the schematic |
-| input-referred noise current with all 31 trim units on either input (the plan's budget) | tia_pair extracted; postamp, offset_loop, bias schematic | at most 130 | 123.99 | nA | tt code=31 | 123.98 | 123.99 | met on the schematic |
-| trimmed: OUTP - OUTN against the chip's ground moving, 1 kHz to 100 MHz | tia_pair extracted; postamp, offset_loop, bias schematic | at most -30 | -39.777 | dB | slow_hot cpd=255f | -58.199 | -39.777 | met on the schematic |
-| trimmed: OUTP - OUTN against the chip's ground moving, 100 MHz to 1 GHz | tia_pair extracted; postamp, offset_loop, bias schematic | at most -20 | -16.989 | dB | slow_cold cpd=255f | -32.257 | -16.989 | missed on the schematic |
-| trimmed: supply to OUTP - OUTN, 1 kHz to 100 MHz | tia_pair extracted; postamp, offset_loop, bias schematic | at most -40 | -43.562 | dB | slow_cold cpd=255f | -49.904 | -43.562 | met on the schematic |
-| trimmed: supply to OUTP - OUTN, 100 MHz to 1 GHz | tia_pair extracted; postamp, offset_loop, bias schematic | at most -30 | -33.764 | dB | slow_cold cpd=255f | -50.76 | -33.764 | met on the schematic |
-| trimmed: supply to OUTP - OUTN, 1 kHz to 100 MHz, every mismatch sample, each trimmed afresh | tia_pair extracted; postamp, offset_loop, bias schematic | at most -40 | -43.047 | dB | tt cpd=255f sample 2 | -51.73 | -43.047 | met on the schematic |
+| OUTP - OUTN against the chip's ground moving against the board, 1 kHz to 100 MHz, dark and at 25 uA average | tia_pair extracted; postamp, offset_loop, bias schematic | at most -20 | -13.005 | dB | slow_hot | -57.461 | -13.005 | missed on the schematic |
+| -3 dB bandwidth with the core extracted, before the integrator's pad on IN | tia_pair extracted; postamp, offset_loop, bias schematic | at least 420 | 567.09 | MHz | slow_hot | 567.09 | 810.46 | met on the schematic |
+| -3 dB bandwidth with all 31 trim units on the main (31) or the dummy (-31) input | tia_pair extracted; postamp, offset_loop, bias schematic | at least 420 | 485.21 | MHz | slow_hot code=31 | 485.21 | 811.75 | met on the schematic |
+| input-referred noise current with all 31 trim units on either input (the plan's budget) | tia_pair extracted; postamp, offset_loop, bias schematic | at most 130 | 124.34 | nA | tt code=31 | 124.33 | 124.34 | met on the schematic |
+| trimmed: OUTP - OUTN against the chip's ground moving, 1 kHz to 100 MHz | tia_pair extracted; postamp, offset_loop, bias schematic | at most -30 | -39.741 | dB | slow_hot cpd=255f | -58.008 | -39.741 | met on the schematic |
+| trimmed: OUTP - OUTN against the chip's ground moving, 100 MHz to 1 GHz | tia_pair extracted; postamp, offset_loop, bias schematic | at most -20 | -16.86 | dB | slow_cold cpd=255f | -32.319 | -16.86 | missed on the schematic |
+| trimmed: supply to OUTP - OUTN, 1 kHz to 100 MHz | tia_pair extracted; postamp, offset_loop, bias schematic | at most -40 | -43.522 | dB | slow_cold cpd=255f | -49.904 | -43.522 | met on the schematic |
+| trimmed: supply to OUTP - OUTN, 100 MHz to 1 GHz | tia_pair extracted; postamp, offset_loop, bias schematic | at most -30 | -33.045 | dB | slow_cold cpd=255f | -48.103 | -33.045 | met on the schematic |
+| trimmed: supply to OUTP - OUTN, 1 kHz to 100 MHz, every mismatch sample, each trimmed afresh | tia_pair extracted; postamp, offset_loop, bias schematic | at most -40 | -44.141 | dB | tt cpd=255f sample 30 | -50.911 | -44.141 | met on the schematic |
 | steps between the code found and the nearer end of the range | tia_pair extracted; postamp, offset_loop, bias schematic | at least 1 | 5 | steps | fast_cold cpd=345f | 5 | 31 | met on the schematic |
-| offset-loop unity-gain frequency of the model, fitted from the blocks at the corner | model | at least 5, at most 100 | 32.331 | kHz | slow_hot | 32.331 | 69.552 | met on the schematic |
+| supply current with PD high, from a transient | tia_pair extracted; postamp, offset_loop, bias schematic | at most 1000 | 1.0826 | nA | tt | 1.0826 | 1.0826 | met on the schematic |
+| supply current with PD high, from a transient, every corner | tia_pair extracted; postamp, offset_loop, bias schematic | at most 10000 | 4.6734 | nA | fast_hot | 0.85954 | 4.6734 | met on the schematic |
+| time after PD falls until IBIAS stays within 10 % of its settled value | tia_pair extracted; postamp, offset_loop, bias schematic | at most 10 | 4.8881 | us | slow_cold | 2.9777 | 4.8881 | met on the schematic |
+| phase margin of the OTA's follower loop, broken at gatep by double injection | tia_pair extracted; postamp, offset_loop, bias schematic | at least 50 | 54.445 | deg | fast_cold | 54.445 | 63.8 | met on the schematic |
+| phase margin of the bias core's loop, broken at pgate by double injection | tia_pair extracted; postamp, offset_loop, bias schematic | at least 50 | 103.13 | deg | fast_cold | 103.13 | 106.64 | met on the schematic |
+| differential output offset from the operating point at 39 uA average, every corner | tia_pair extracted; postamp, offset_loop, bias schematic | at most 5 | 0.8948 | mV | slow_cold | 0.24159 | 0.8948 | met on the schematic |
+| offset-loop unity-gain frequency of the model, fitted from the blocks at the corner | model | at least 5, at most 100 | 32.319 | kHz | slow_hot | 32.319 | 69.596 | met on the schematic |
+| offset-loop settling with data after PD falls, from the model started at the powered-down Cint voltage, recorded | model | no limit | 19.803 | us | tt | 12.249 | 30.215 | measured on the schematic (stretch) |
 <!-- results: end -->
 
 The drawn core's own sign-off (`signoff/tia_pair.toml`), on its block bench with an ideal 20 uA bias:
 
 <!-- results tia_pair: begin -->
-Written by `python3 scripts/readme_table.py` from the spec/table.md of `signoff run signoff/tia_pair.toml, in .ci/run on a clean clone of 4a25908`.
+Written by `python3 scripts/readme_table.py` from the spec/table.md of `signoff run signoff/tia_pair.toml, in .ci/run on a clean clone of b4fa36e`.
 
 | Row | Source | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|---|
-| main minus dummy output against VDD, equal MIMs on both inputs, 1 kHz to 1 GHz, extracted core | tia_pair extracted | at most -50 | -55.694 | dB | slow_cold | -60.091 | -55.694 | met |
+| main minus dummy output against VDD, equal MIMs on both inputs, 1 kHz to 1 GHz, extracted core | tia_pair extracted | at most -50 | -54.336 | dB | slow_cold | -58.282 | -54.336 | met |
 | capacitance added by all 31 units on the smaller side, extracted core | tia_pair extracted | at least 90 | 95.396 | fF | fast_hot | 95.396 | 159.7 | met |
 | capacitance added by one unit on either input, extracted core | tia_pair extracted | at most 6 | 5.6433 | fF | slow_cold | 3.418 | 5.6433 | met |
-| main TIA loop phase margin, extracted core | tia_pair extracted | at least 50 | 81.303 | deg | slow_cold | 81.303 | 91.667 | met |
-| dummy TIA loop phase margin, extracted core | tia_pair extracted | at least 50 | 81.299 | deg | slow_cold | 81.299 | 91.663 | met |
+| main TIA loop phase margin, extracted core | tia_pair extracted | at least 50 | 80.937 | deg | slow_cold | 80.937 | 91.363 | met |
+| dummy TIA loop phase margin, extracted core | tia_pair extracted | at least 50 | 80.93 | deg | slow_cold | 80.93 | 91.357 | met |
 | distance between the centroids of the main and dummy M1 fingers | tia_pair extracted | at most 0.1 | 0 | um | tt | 0 | 0 | met |
 | distance between the centroids of the main and dummy RD stripes | tia_pair extracted | at most 0.1 | 0 | um | tt | 0 | 0 | met |
 | distance between the centroids of the main and dummy RF stripes | tia_pair extracted | at most 0.1 | 0 | um | tt | 0 | 0 | met |
@@ -108,14 +117,15 @@ The figures below are from the sign-off run that the tables name.
   against -20 dB, because the dummy's MIM moves 13 % with the kit's capacitor corner while the photodiode
   does not. No fixed MIM can track it, so the row stands as out of reach with three recorded attempts
   (doc/attempts), and the trimmed rows hold the figure with the code that a bring-up finds.
-- **Trimmed ground gain from 100 MHz to 1 GHz (missed).** -17.0 dB at slow_cold with 0.255 pF, -17.3 dB at
-  fast_cold and -18.3 dB at fast_hot with 0.345 pF, and -19.9 dB at slow_cold with 0.3 pF, against -20 dB;
+- **Trimmed ground gain from 100 MHz to 1 GHz (missed).** -16.9 dB at slow_cold with 0.255 pF, -17.1 dB at
+  fast_cold and -18.3 dB at fast_hot with 0.345 pF, and -19.7 dB at slow_cold with 0.3 pF, against -20 dB;
   met at tt and slow_hot. The residue grows with the number of units switched in. Three attempts are
   recorded in doc/attempts and doc/design_notes.rst.
-- **Supply gain, stretch row (-30 dB).** Met at code 0: -33.7 dB at slow_hot, where the same MIM difference
-  sets it. Trimmed, the supply gain is -43.6 dB at worst to 100 MHz and -33.8 dB to 1 GHz.
+- **Supply gain, stretch row (-30 dB).** Met at code 0: -33.5 dB at slow_hot, where the same MIM difference
+  sets it. Trimmed, the supply gain is -43.5 dB at worst to 100 MHz and -33.0 dB to 1 GHz.
 - **Noise, stretch row (150 nA).** Met: 123 nA at tt, and 124 nA with all 31 units on either input.
-- **Long eye and settling (recorded rows).** From the model: see the results table and the curves.
+- **Long eye and settling (recorded rows).** From the model: see the results table and the curves, and
+  Power-down for the settling after PD falls.
 
 ## Curves
 
@@ -194,13 +204,14 @@ ground gain from 100 MHz to 1 GHz at tt with 0.3 pF (-19.7 dB).
 
 ![The drawn TIA pair core](tia_pair_layout.png)
 
-The core (75.0 um by 101.3 um, 7598 um2) is drawn by `layout/tia_pair.py` from the shapes of
+The core (75.0 um by 103.0 um, 7727 um2) is drawn by `layout/tia_pair.py` from the shapes of
 `layout/draw.py`. The main and dummy M1 fingers are interleaved in one common-centroid row with shorted
 dummies at its ends, RD and RF of both sides share one common-centroid resistor array with dummy stripes at
 its ends, the injection pair is interleaved, and inp and inn leave the core as mirror images. The MIM's top
 plate is contacted by a small via pad, so that little metal4 lies over the plate. The two trim banks, 8 by 4
 units each above their row of switches, are mirror images about the pair's axis, each bit placed in point
-symmetry about its bank's centre; the decoder and the two filters sit below them. The centroids bench holds
+symmetry about its bank's centre; the decoder and the two filters sit below them. The two PD headers, 24 gates each, sit
+on either side of the resistor array as mirror images. The centroids bench holds
 the main and dummy centroids of every matched group within 0.1 um (all are 0 um).
 
 ## Trim
@@ -218,8 +229,65 @@ core extracted). The code is found once at bring-up (see Bring-up) and strapped 
 | slow_cold, slow_hot | 15 | 7 | -1 |
 | fast_cold, fast_hot | 2 | -10 | -26 |
 
-The codes are those that the trim bench found in the sign-off run on a clean clone of 4a25908 (positive on
+The codes are those that the trim bench found in the sign-off runs on clean clones of 4a25908 and b4fa36e (positive on
 IN, negative on the dummy's side), the same at both ends of PDREF's range.
+
+## Power-down
+
+PD high stops every current of the front end: the bias core, and its start-up through a pfet gated by PD in
+series with the start-up's kick device; vbn and IBIAS; and each TIA, through a pfet header between VDD and its
+RD (W = 192 um, L = 0.2 um, 25 Ohm at slow_cold against 800 Ohm of RD, the same in the main and the dummy TIA, so that the pair stays matched). vref and
+vctl are both pulled to VSS, so power-down leaves Cint discharged rather than at whatever leakage makes of it.
+The front end has no pull on PD; drive it from power-up, for example from a register that resets low.
+
+The powerdown bench runs the front end, raises PD at 20 us, reads the supply current from 60 to 80 us, lowers
+PD at 80 us and times IBIAS and OUTP - OUTN as they come back. Supply current with PD high, code 0, and the
+time after PD falls until IBIAS stays within 10 % of its value before PD rose, at each corner (tia_pair
+extracted, the other blocks as schematics):
+
+<!-- Written by `python3 -m gustia.crossings_table --markdown --row "powerdown_current:...:max" --row
+"ibias_wake:...:max"` from spec/values.csv of `signoff run signoff/gustia.toml`, in .ci/run on a clean clone
+of b4fa36e. -->
+
+| Row | Limit | tt | slow_cold | slow_hot | fast_cold | fast_hot |
+|---|---|---|---|---|---|---|
+| powerdown_current, nA | at most 1000 at tt, 10000 at every corner | 1.08 | 0.948 | 1.96 | 0.86 | 4.67 |
+| ibias_wake, us | at most 10 | 3.82 | 4.89 | 4.51 | 3.19 | 2.98 |
+
+The rows run at code 0. With a trim code set, the trim decoder's gates leak as well: 316 nA at fast_hot with
+code +-31, from a copy of the bench with the code set (schematic, doc/design_notes.rst).
+
+With PD high, vctl - vref is 0.004 to 0.014 mV at the five corners. After PD falls the offset loop must charge
+Cint from there to the injection that nulls the average photocurrent, so the output's return depends on the
+light. Time after PD falls until OUTP - OUTN stays within 5 mV, from the same run:
+
+| Average photocurrent | tt | slow_cold | slow_hot | fast_cold | fast_hot |
+|---|---|---|---|---|---|
+| dark | under 0.1 us | under 0.1 us | under 0.1 us | under 0.1 us | under 0.1 us |
+| 25.2 uA | 24.8 us | 31.2 us | 34.3 us | 17.6 us | 20.0 us |
+| 39 uA | 30.6 us | 45.2 us | 43.2 us | 21.1 us | 23.2 us |
+
+With data, the real-number model starts from the Cint voltage of the powered-down operating point and gives
+the settling of the period average to within 1 mV with the 50 uA pattern (wake_settle_us): 19.8 us at tt and
+12.2 to 30.2 us over the corners, the same as from power-up, since the powered-down operating point leaves
+0.1 to 0.7 uV on Cint (pd_state_mv, model bench in the same run).
+
+## Loop stability
+
+Every feedback loop of the front end, broken by double injection at each corner: the TIA's shunt feedback
+(main and dummy, loop bench), the offset loop (loop bench), one of the OTA's follower loops with its load,
+broken at gatep, and the bias core's mirror and beta-multiplier loop, broken at pgate (inner_loops bench, on
+copies of the cells). Phase margin in degrees, the worst of main and dummy for the TIA:
+
+<!-- Written by `python3 -m gustia.crossings_table --markdown --row "tia_phase_margin:...:min" ...` from
+spec/values.csv of `signoff run signoff/gustia.toml`, in .ci/run on a clean clone of b4fa36e. -->
+
+| Row | Limit | tt | slow_cold | slow_hot | fast_cold | fast_hot |
+|---|---|---|---|---|---|---|
+| tia_phase_margin | at least 50 | 86 | 83.2 | 84.3 | 88.7 | 92 |
+| offset_loop_phase_margin | at least 60 | 76.8 | 75.5 | 77.6 | 76.3 | 78.5 |
+| follower_phase_margin | at least 50 | 59.7 | 60.5 | 63.8 | 54.4 | 58 |
+| bias_loop_phase_margin | at least 50 | 106 | 105 | 107 | 103 | 105 |
 
 ## Design choices
 
@@ -268,10 +336,13 @@ temperature coefficient and can find a false operating point with it.
 `model/` holds a SystemVerilog model with real-valued ports, built by Verilator. Its parameters are fitted at
 each corner from the blocks' own netlists (tia_pair extracted), and its bandwidth is held within 10 % of the
 transistors' at the same corner (model_bandwidth). It gives the long PRBS7 eyes with noise and the offset
-loop's settling after power-up with data, which the transistor benches can't afford. Run it alone with
+loop's settling with data after power-up and after PD falls (from the Cint voltage of the powered-down
+operating point), which the transistor benches can't afford. Run it alone with
 `make model CORNER=tt`.
 
 ## Bring-up
+
+Hold PD low from power-up; high powers the front end down (see Power-down).
 
 1. Check the bias first: IBIAS should sink 15 to 27 uA, and the supply current should be near 3.4 mA at
    1.8 V.
