@@ -28,41 +28,36 @@ def read_values(path):
     return values, corners
 
 
-def table(values, corners, rows):
-    """rst list-table lines: one line a row and point, one column a corner."""
-    lines = [".. list-table::", "   :header-rows: 1", "   :stub-columns: 1", "",
-             "   * - Row", "     - Limit", *(f"     - {corner}" for corner in corners)]
+def worst_by_corner(values, corners, rows):
+    """(row name, point, [worst value at each corner]) for every row and point, in the order given."""
     for name, limit, worst in rows:
         points = sorted({point for row, _, point in values if row == name})
         if not points:
             raise MeasureError(f"no values of row {name}")
         for point in points:
-            lines.append(f"   * - {name}" + (f" ({point})" if point else ""))
-            lines.append(f"     - {limit}")
+            figures = []
             for corner in corners:
                 found = values.get((name, corner, point))
                 if not found:
                     raise MeasureError(f"row {name} has no value at {corner} {point}")
-                lines.append(f"     - {worst(found):.1f}")
+                figures.append(worst(found))
+            yield name + (f" ({point})" if point else ""), limit, figures
+
+
+def table(values, corners, rows):
+    """rst list-table lines: one line a row and point, one column a corner."""
+    lines = [".. list-table::", "   :header-rows: 1", "   :stub-columns: 1", "",
+             "   * - Row", "     - Limit", *(f"     - {corner}" for corner in corners)]
+    for label, limit, figures in worst_by_corner(values, corners, rows):
+        lines += [f"   * - {label}", f"     - {limit}", *(f"     - {figure:.1f}" for figure in figures)]
     return lines
 
 
 def markdown(values, corners, rows):
     """Markdown table lines, as table() but for the datasheet: three significant figures."""
     lines = ["| Row | Limit | " + " | ".join(corners) + " |", "|---|---|" + "---|" * len(corners)]
-    for name, limit, worst in rows:
-        points = sorted({point for row, _, point in values if row == name})
-        if not points:
-            raise MeasureError(f"no values of row {name}")
-        for point in points:
-            cells = []
-            for corner in corners:
-                found = values.get((name, corner, point))
-                if not found:
-                    raise MeasureError(f"row {name} has no value at {corner} {point}")
-                cells.append(f"{worst(found):.3g}")
-            label = name + (f" ({point})" if point else "")
-            lines.append(f"| {label} | {limit} | " + " | ".join(cells) + " |")
+    for label, limit, figures in worst_by_corner(values, corners, rows):
+        lines.append(f"| {label} | {limit} | " + " | ".join(f"{figure:.3g}" for figure in figures) + " |")
     return lines
 
 

@@ -269,6 +269,14 @@ def injection_for(parameters, current):
     return float(np.arctanh(share) * parameters["inj_range"] / parameters["inj_gm"])
 
 
+def printed_value(output, name, run):
+    """The value of the one line 'name = value' that an ngspice run printed."""
+    lines = [line for line in output.splitlines() if line.startswith(name)]
+    if len(lines) != 1:
+        raise MeasureError(f"the {run} run printed no {name}")
+    return float(lines[0].split("=")[1])
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("--dir", default=os.environ.get("SIGNOFF_DIR"))
@@ -286,14 +294,8 @@ def main(argv=None):
             (folder / f"{name}.sp").write_text(text)
             print(f"model: running {name}.sp", file=sys.stderr)
             outputs[name] = run(["ngspice", "-b", f"{name}.sp"], folder, f"{name}.log")
-        noise_lines = [line for line in outputs["front_end"].splitlines() if line.startswith("output_noise_v")]
-        if len(noise_lines) != 1:
-            raise MeasureError("the front-end run printed no output_noise_v")
-        output_noise = float(noise_lines[0].split("=")[1])
-        state_lines = [line for line in outputs["powered_down"].splitlines() if line.startswith("pd_state_v")]
-        if len(state_lines) != 1:
-            raise MeasureError("the powered-down run printed no pd_state_v")
-        pd_state = float(state_lines[0].split("=")[1])
+        output_noise = printed_value(outputs["front_end"], "output_noise_v", "front-end")
+        pd_state = printed_value(outputs["powered_down"], "pd_state_v", "powered-down")
 
         # fit the model and read the transistors' figures
         parameters = fit_parameters(folder)
@@ -335,26 +337,20 @@ def main(argv=None):
             opening, _ = eye_opening(time, volts, bits, prbs.LEAD_IN, unit, start, stop)
             print(f"eye_pct = {eye_percent(opening, current):.6g}")
 
-        # settling after power-up with data at 25 uA average
+        # settling with data at 25 uA average after power-up, from a discharged Cint, and
+        # after PD falls, from the Cint voltage that power-down leaves
+        print(f"pd_state_mv = {pd_state * 1e3:.6g}")
         dt = unit / 160
         periods = 600
         times, currents, _ = prbs_points(SETTLE_AVERAGE * prbs.LENGTH / prbs.ONES, periods)
-        settings = {"dt": dt, "t_stop": prbs.stop_time(periods), "vd0": 0.0, "seed": NOISE_SEED,
-                    "t_record": 0.0, "t_sample": unit / 2}
-        time, volts, _, _ = run_model(folder, "settle", dict(model, noise_rms=0.0), settings, times, currents, root)
-        try:
-            print(f"settle_us = {settle_time(time, volts, prbs.LENGTH * unit) * 1e6:.6g}")
-        except MeasureError as error:
-            print(f"settle: no figure, {error}")
-
-        # the same after PD falls, from the Cint voltage that power-down leaves
-        settings["vd0"] = pd_state
-        print(f"pd_state_mv = {pd_state * 1e3:.6g}")
-        time, volts, _, _ = run_model(folder, "wake", dict(model, noise_rms=0.0), settings, times, currents, root)
-        try:
-            print(f"wake_settle_us = {settle_time(time, volts, prbs.LENGTH * unit) * 1e6:.6g}")
-        except MeasureError as error:
-            print(f"wake: no figure, {error}")
+        for name, figure, vd0 in (("settle", "settle_us", 0.0), ("wake", "wake_settle_us", pd_state)):
+            settings = {"dt": dt, "t_stop": prbs.stop_time(periods), "vd0": vd0, "seed": NOISE_SEED,
+                        "t_record": 0.0, "t_sample": unit / 2}
+            time, volts, _, _ = run_model(folder, name, dict(model, noise_rms=0.0), settings, times, currents, root)
+            try:
+                print(f"{figure} = {settle_time(time, volts, prbs.LENGTH * unit) * 1e6:.6g}")
+            except MeasureError as error:
+                print(f"{name}: no figure, {error}")
     except MeasureError as error:
         print(f"error: {error}")
         return 1
