@@ -16,7 +16,7 @@ save v(outp) v(outn)
 * The pattern starts at its own average, so the offset loop is settled at t = 0.
 foreach microamps 10 50
   alter @gpd[gain] = {$microamps}e-6
-  tran 5p 617.5n
+  tran 20p 617.5n
   linearize v(outp) v(outn)
   wrdata prbs_{$microamps}ua.data v(outp)-v(outn)
   echo "prbs: wrote prbs_{$microamps}ua.data"

@@ -35,6 +35,10 @@ Ipd pdbias IN dc 0
 {trim_sources}
 Xdut IN pdbias OUTP OUTN IBIAS VDD vssc TRIM0 TRIM1 TRIM2 TRIM3 TRIM4 TRIM5 vssc frontend
 
+* Start every operating point with gmin stepping: the direct Newton attempt
+* fails on this netlist and only costs time.
+.options noopiter
+
 .control
 set num_threads=1
 save v(outp) v(outn)
