@@ -48,13 +48,13 @@ LARGE_SIGNAL = HEAD + LEAVES + """\
 Vd vgate vref dc 0
 Vint vint vref dc 0
 
-* Raise the sweep's Newton limit: at slow_cold the default 50 iterations give
-* up at almost every point, and gmin stepping there makes the sweep minutes long.
-.options itl2=200
-
 .control
 set num_threads=1
 save v(tiap) v(tian) v(outp) v(outn) i(vint)
+
+* Raise the sweeps' Newton limit: at slow_cold the default 50 iterations give
+* up at almost every point, and gmin stepping there makes the sweep minutes long.
+option itl2=200
 
 * steer the injection pair, dark
 dc vd -0.4 0.4 0.01

@@ -35,14 +35,14 @@ Ipd pdbias IN dc 0
 {trim_sources}
 Xdut IN pdbias OUTP OUTN IBIAS VDD vssc TRIM0 TRIM1 TRIM2 TRIM3 TRIM4 TRIM5 vssc frontend
 
-* Start every operating point with gmin stepping: the direct Newton attempt
-* fails on this netlist and only costs time.
-.options noopiter
-
 .control
 set num_threads=1
 save v(outp) v(outn)
 alter cpd = {cpd}
+
+* Start every operating point with gmin stepping: the direct Newton attempt
+* fails on this netlist and only costs time.
+option noopiter
 """
 
 # The static trim levels come from the host's registers through their output resistance.
