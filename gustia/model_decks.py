@@ -44,28 +44,38 @@ wrdata small_signal.data real(tia) imag(tia) real(out) imag(out) real(integrator
 """
 
 # Large signal: the injection pair's gate and the OTA's output are held by sources.
+# Each transfer curve is a slow ramp rather than a DC sweep. Under the kit's HSPICE
+# compatibility a DC sweep point of this netlist costs a quarter of a second, and at
+# slow_cold every point falls back to gmin stepping; an 8 ms ramp is quasi-static
+# for every node that it moves (the pre-filter's 0.3 us is the slowest) and gives
+# the sweep's curves within 10 uV.
 LARGE_SIGNAL = HEAD + LEAVES + """\
-Vd vgate vref dc 0
+.param swing=0.4 drive=0
+Vd vgate vref pwl(0 {{-swing}} 8m {{swing}})
+Iramp pdbias IN pwl(0 {{-drive}} 8m {{drive}})
 Vint vint vref dc 0
 
 .control
 set num_threads=1
-save v(tiap) v(tian) v(outp) v(outn) i(vint)
+save v(tiap) v(tian) v(outp) v(outn) v(vgate) v(vref) i(vint)
 
-* Raise the sweeps' Newton limit: at slow_cold the default 50 iterations give
-* up at almost every point, and gmin stepping there makes the sweep minutes long.
-option itl2=200
-
-* steer the injection pair, dark
-dc vd -0.4 0.4 0.01
+* steer the injection pair from -0.4 to 0.4 V, dark
+tran 20u 8m 0 20u
 let tia = v(tian) - v(tiap)
+let steer = v(vgate) - v(vref)
+setscale steer
 wrdata injection.data tia
 
-* drive the photocurrent to both limits with the pair balanced
-dc ipd -80u 80u 1u
+* drive the photocurrent from -80 to 80 uA with the pair balanced
+alterparam swing=0
+alterparam drive=80u
+reset
+tran 20u 8m 0 20u
 let tia = v(tian) - v(tiap)
 let out = v(outp) - v(outn)
 let ota = i(vint)
+let photocurrent = -80e-6 + 160e-6 * time / 8e-3
+setscale photocurrent
 wrdata limits.data tia out ota
 .endc
 .end
