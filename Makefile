@@ -30,14 +30,18 @@ build/model/Vgustia_model: $(MODEL_SOURCES)
 model: all
 	signoff sim $(CONFIG) model --corner $(CORNER)
 
-# the drawn TIA pair core, and its picture in doc/
-layout: build/gds/tia_pair.gds
+# the four drawn blocks, their pictures and the front end's floorplan in doc/
+BLOCKS := tia_pair postamp offset_loop bias
+layout: $(BLOCKS:%=build/gds/%.gds)
 
-build/gds/tia_pair.gds: layout/tia_pair.py layout/draw.py | $(VENV)/ready
-	$(PYTHON) layout/tia_pair.py
+build/gds/%.gds: layout/%.py layout/draw.py | $(VENV)/ready
+	$(PYTHON) layout/$*.py
 
 doc/%_layout.png: build/gds/%.gds doc/layout_picture.py | $(VENV)/ready
 	$(PYTHON) doc/layout_picture.py $*
+
+doc/floorplan.png: doc/floorplan.py $(BLOCKS:%=build/gds/%.gds) | $(VENV)/ready
+	$(PYTHON) doc/floorplan.py
 
 build/prbs/prbs7.spice: gustia/prbs.py | $(VENV)/ready
 	$(PYTHON) -m gustia.prbs --out $@
@@ -75,7 +79,7 @@ bench: all
 
 # each block's own bench at one corner, tt unless CORNER is given
 blocks:
-	for name in tia_pair postamp offset_loop bias; do signoff sim $(CONFIG) $${name}_tt --corner $(CORNER) || exit 1; done
+	for name in $(BLOCKS); do signoff sim $(CONFIG) $${name}_tt --corner $(CORNER) || exit 1; done
 
 # operating point against a supply-ramp transient at every locked corner
 opcheck: all

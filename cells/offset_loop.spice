@@ -2,8 +2,25 @@
 .subckt offset_loop senp senn drive vctl vref vbn VDD VSS pd
 
 * pre-filter
-XRp senp inp VSS sky130_fd_pr__res_high_po W=0.35 L=204 $ 200 kOhm, narrow so that senp sees under 4 fF
-XRn senn inn VSS sky130_fd_pr__res_high_po W=0.35 L=204 $ matches XRp
+* Each resistor is listed as the eight straight stripes that are drawn, because
+* one 204 um stripe does not fit the block. With their heads the eight give
+* 203.5 kOhm at tt, against 203.9 kOhm for the single stripe.
+XRp1 senp rp1 VSS sky130_fd_pr__res_high_po W=0.35 L=24.6 $ eight stripes, 200 kOhm in all, narrow so that senp sees under 4 fF
+XRp2 rp1 rp2 VSS sky130_fd_pr__res_high_po W=0.35 L=24.6
+XRp3 rp2 rp3 VSS sky130_fd_pr__res_high_po W=0.35 L=24.6
+XRp4 rp3 rp4 VSS sky130_fd_pr__res_high_po W=0.35 L=24.6
+XRp5 rp4 rp5 VSS sky130_fd_pr__res_high_po W=0.35 L=24.6
+XRp6 rp5 rp6 VSS sky130_fd_pr__res_high_po W=0.35 L=24.6
+XRp7 rp6 rp7 VSS sky130_fd_pr__res_high_po W=0.35 L=24.6
+XRp8 rp7 inp VSS sky130_fd_pr__res_high_po W=0.35 L=24.6
+XRn1 senn rn1 VSS sky130_fd_pr__res_high_po W=0.35 L=24.6 $ matches the XRp stripes
+XRn2 rn1 rn2 VSS sky130_fd_pr__res_high_po W=0.35 L=24.6
+XRn3 rn2 rn3 VSS sky130_fd_pr__res_high_po W=0.35 L=24.6
+XRn4 rn3 rn4 VSS sky130_fd_pr__res_high_po W=0.35 L=24.6
+XRn5 rn4 rn5 VSS sky130_fd_pr__res_high_po W=0.35 L=24.6
+XRn6 rn5 rn6 VSS sky130_fd_pr__res_high_po W=0.35 L=24.6
+XRn7 rn6 rn7 VSS sky130_fd_pr__res_high_po W=0.35 L=24.6
+XRn8 rn7 inn VSS sky130_fd_pr__res_high_po W=0.35 L=24.6
 XCf1 inp inn sky130_fd_pr__cap_mim_m3_1 W=11.2 L=11.2 $ with XCf2 0.52 pF across, pole near 0.6 MHz
 XCf2 inn inp sky130_fd_pr__cap_mim_m3_1 W=11.2 L=11.2 $ plates swapped, so both inputs see the same parasitics
 
@@ -52,15 +69,4 @@ XC7 vctl vref sky130_fd_pr__cap_mim_m3_1 W=30 L=30
 * too, so that Cint starts from 0 V when pd falls
 XMoff vctl pd VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=4 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ long, so its leakage into the integrator stays in the pA
 
-* estimated wire loads
-Cw_vctl vctl VSS 20f $ strap to the injection pair gates
-Cw_vref vref VSS 110f $ Cint bottom plate to substrate, which the kit's MIM model leaves out
-Cw_inp inp VSS 2f $ filter to gate
-Cw_inn inn VSS 2f $ filter to gate
-Cw_tail tail VSS 2f $ common source
-Cw_loadp loadp VSS 2f $ drain to follower gate
-Cw_loadn loadn VSS 2f $ drain to follower gate
-Cw_gatep gatep VSS 3f $ load and mirror gates
-Cw_gaten gaten VSS 3f $ load and mirror gates
-Cw_mirror mirror VSS 2f $ output mirror gates
 .ends offset_loop

@@ -8,11 +8,11 @@ import klayout.db as db
 import klayout.lay as lay
 
 LYP = os.path.join(os.environ.get("PDK_ROOT", "/opt/pdk"), "sky130A/libs.tech/klayout/tech/sky130A.lyp")
-WIDTH = 800
+SIZE = 800
 
 
 def save_picture(layout, png):
-    """Write the layout's top cell to png, about WIDTH pixels wide, in the kit's layer colours."""
+    """Write the layout's top cell to png, its longer side SIZE pixels, in the kit's layer colours."""
     view = lay.LayoutView()
     view.show_layout(layout, False)
     if os.path.exists(LYP):
@@ -21,9 +21,10 @@ def save_picture(layout, png):
     view.max_hier()
     view.zoom_fit()
     box = layout.top_cell().dbbox()
-    height = int(WIDTH * box.height() / box.width())
-    view.save_image(png, WIDTH, height)
-    print(f"layout_picture: wrote {png}, {WIDTH} x {height} px, {os.path.getsize(png) // 1024} kB")
+    scale = SIZE / max(box.width(), box.height())
+    width, height = int(box.width() * scale), int(box.height() * scale)
+    view.save_image(png, width, height)
+    print(f"layout_picture: wrote {png}, {width} x {height} px, {os.path.getsize(png) // 1024} kB")
 
 
 if __name__ == "__main__":

@@ -6,7 +6,7 @@ import klayout.db as db
 
 LAYERS = {
     "nwell": (64, 20), "diff": (65, 20), "tap": (65, 44), "poly": (66, 20), "licon": (66, 44),
-    "npc": (95, 20), "nsdm": (93, 44), "psdm": (94, 20), "rpm": (86, 20),
+    "npc": (95, 20), "nsdm": (93, 44), "psdm": (94, 20), "rpm": (86, 20), "lvtn": (125, 44),
     "polyres": (66, 13), "li": (67, 20), "mcon": (67, 44), "m1": (68, 20),
     "via1": (68, 44), "m2": (69, 20), "via2": (69, 44), "m3": (70, 20),
     "via3": (70, 44), "m4": (71, 20), "capm": (89, 44),
@@ -188,6 +188,16 @@ class Pen:
         if kind == "p":
             self.region("nwell", db.Region(to_box(*ring).enlarged(nm(0.18))))
 
+    # a row of gates centred on x = 0, with its tap ring, implants and gate npc
+    def centred_row(self, gates, y0, width, length, inner_sd):
+        """The row's strips, gate positions, ring and left end."""
+        x0 = -(2 * END_SD + gates * length + (gates - 1) * inner_sd) / 2
+        strips, xs = self.mos_segment(x0, y0, width, length, gates, inner_sd)
+        ring = self.tap_ring(x0 - 0.4, y0 - 0.95, -x0 + 0.4, y0 + width + 0.4)
+        self.row_implants(x0, y0, -x0, width, ring)
+        self.rect("npc", x0, y0 - 0.57, -x0, y0 - 0.20)
+        return strips, xs, ring, x0
+
     # Poly resistors
 
     # res_high_po stripe along y from yb; returns its two heads' metal1 boxes
@@ -215,6 +225,31 @@ class Pen:
         ring = self.tap_ring(x1 - 0.5, y1 - 0.5, x2 + 0.5, y2 + 0.5)
         self.rect("psdm", ring[0] - 0.125, ring[1] - 0.125, ring[2] + 0.125, ring[3] + 0.125)
         return ring
+
+    # one row of named stripes centred on x = 0, with its array layers
+    def resistor_row(self, names, sizes, pitch, yb):
+        """[(name, xc, heads)] and the ring; sizes maps a name less its p or n to (width, length)."""
+        row = []
+        for i, name in enumerate(names):
+            width, length = sizes[name.rstrip("pn")]
+            xc = (i - (len(names) - 1) / 2) * pitch
+            row.append((name, xc, self.resistor(xc, yb, width, length)))
+        half = row[-1][1] + sizes[names[-1].rstrip("pn")][0] / 2
+        top = yb + max(length for _, length in sizes.values())
+        return row, self.resistor_array_layers(-half, yb - 2.1, half, top + 2.1)
+
+    # a dummy stripe's two heads to its array's ring, in li
+    def tie_to_ring(self, xc, width, heads, ring):
+        half = min(0.3, width / 2)
+        bottom, upper = heads
+        self.rect("li", xc - half, ring[1], xc + half, bottom[3])
+        self.rect("li", xc - half, upper[1], xc + half, ring[3])
+
+    # a stripe's lower head down to a metal2 rail, through metal3
+    def head_to_rail(self, head, rail):
+        xm, span = self.head_to_metal3(head, via2_low=True)
+        self.rect("m3", xm - 0.25, rail[0], xm + 0.25, span[1])
+        self.via2_in(xm - 0.25, rail[0], xm + 0.25, rail[1])
 
     # metal2 pad on a vertical head: via1 in one half, via2 in the other
     def head_to_metal3(self, head, via2_low):

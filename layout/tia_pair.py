@@ -25,12 +25,7 @@ RAIL_INN = (-3.05, -2.40)
 M1_PAIRS = "DABBAABBAABBAD"
 M1_L, M1_SD = 0.15, 0.28
 M1_Y = 0.0
-m1_length = 2 * draw.END_SD + 2 * len(M1_PAIRS) * M1_L + (2 * len(M1_PAIRS) - 1) * M1_SD
-m1_x0 = -m1_length / 2
-m1_strips, m1_gates = pen.mos_segment(m1_x0, M1_Y, FINGER_W, M1_L, 2 * len(M1_PAIRS), M1_SD)
-ring_m1 = pen.tap_ring(m1_x0 - 0.4, M1_Y - 0.95, -m1_x0 + 0.4, M1_Y + FINGER_W + 0.4)
-pen.row_implants(m1_x0, M1_Y, -m1_x0, FINGER_W, ring_m1)
-pen.rect("npc", m1_x0, M1_Y - 0.57, -m1_x0, M1_Y - 0.20)
+m1_strips, m1_gates, ring_m1, m1_x0 = pen.centred_row(2 * len(M1_PAIRS), M1_Y, FINGER_W, M1_L, M1_SD)
 
 # join each pair's gates under its drain and contact them there
 for k, kind in enumerate(M1_PAIRS):
@@ -56,7 +51,7 @@ for strip in m1_strips[::2]:
 pen.rect("m2", ring_m1[0], RAIL_M1_VSS[0], ring_m1[2], RAIL_M1_VSS[1])
 for x in (ring_m1[0] + 0.07, ring_m1[2] - 0.22):
     pen.cuts("via1", x, RAIL_M1_VSS[0] + 0.085, x + 0.15, RAIL_M1_VSS[1] - 0.085)
-print(f"tia_pair: M1 row, {len(m1_gates)} gates in {m1_length:.2f} um")
+print(f"tia_pair: M1 row, {len(m1_gates)} gates in {-2 * m1_x0:.2f} um")
 
 
 # Injection row: P (vctl, srcp) and N (vref, srcn) in groups P2 N4 P4 N4 P2,
@@ -127,25 +122,16 @@ ARRAY_Y = 10.70
 RAIL_VDDP = (ARRAY_Y + 12.9, ARRAY_Y + 13.75)
 RAIL_VDDN = (ARRAY_Y + 13.95, ARRAY_Y + 14.8)
 
-array = []
-for i, name in enumerate(ARRAY):
-    width, length = SIZES[name.rstrip("pn")]
-    xc = (i - (len(ARRAY) - 1) / 2) * ARRAY_PITCH
-    array.append((name, xc, pen.resistor(xc, ARRAY_Y, width, length)))
+array, ring_array = pen.resistor_row(ARRAY, SIZES, ARRAY_PITCH, ARRAY_Y)
 array_x = array[-1][1] + SIZES["d"][0] / 2
-ring_array = pen.resistor_array_layers(-array_x, ARRAY_Y - 2.1, array_x, ARRAY_Y + 12.8 + 2.1)
 
 pen.rect("m2", -array_x, RAIL_OUTP[0], array_x, RAIL_OUTP[1])
 pen.rect("m2", -array_x, RAIL_OUTN[0], array_x, RAIL_OUTN[1])
 for name, xc, (bottom, upper) in array:
     if name == "d":
-        pen.rect("li", xc - 0.3, ring_array[1], xc + 0.3, bottom[3])
-        pen.rect("li", xc - 0.3, upper[1], xc + 0.3, ring_array[3])
+        pen.tie_to_ring(xc, SIZES["d"][0], (bottom, upper), ring_array)
         continue
-    rail = RAIL_OUTP if name.endswith("p") else RAIL_OUTN
-    xm, span = pen.head_to_metal3(bottom, via2_low=True)
-    pen.rect("m3", xm - 0.25, rail[0], xm + 0.25, span[1])
-    pen.via2_in(xm - 0.25, rail[0], xm + 0.25, rail[1])
+    pen.head_to_rail(bottom, RAIL_OUTP if name.endswith("p") else RAIL_OUTN)
     if name.startswith("RD"):
         top_rail = RAIL_VDDP if name.endswith("p") else RAIL_VDDN
         pen.cuts("via1", upper[0] + 0.085, top_rail[0] + 0.085, upper[2] - 0.085, top_rail[1] - 0.085)

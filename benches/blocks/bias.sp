@@ -48,14 +48,6 @@ if length(frequency) > 1
   print vref_ripple_db vbn_ripple_db
 end
 
-* start-up after a 1 us ramp
-tran 20n 20u
-let last = length(time) - 1
-if time[last] > 19.9e-6
-  let iref_1us_ua = i(vload)[last] * 1e6
-  print iref_1us_ua
-end
-
 * start-up after a 1 ms ramp, settled currents at its end
 alterparam ramp=1m
 reset
@@ -69,32 +61,42 @@ if time[last] > 1.099e-3
   print iref_1ms_ua iref_ua idd_ua itotal_ua
 end
 
-* power-down from 20 us to 100 us after a 1 us ramp
+* Start-up after a 1 us ramp, then power-down from 20 us to 60 us. The run
+* before PD rises is the fast start-up, so no separate run repeats it.
 alterparam ramp=1u
 alterparam pd_rise=20u
-alterparam pd_fall=100u
+alterparam pd_fall=60u
 reset
-tran 20n 160u 0 100n
+tran 20n 100u 0 100n
 let last = length(time) - 1
-if time[last] > 159.9e-6
+if time[last] > 99.9e-6
   let iblock = i(vblock) + i(vload)
   let ibias = i(vload)
-  meas tran idd_pd avg iblock from=90u to=100u
-  meas tran vref_pd avg v(vref) from=90u to=100u
-  meas tran vbn_pd avg v(vbn) from=90u to=100u
-  meas tran ibias_before avg ibias from=10u to=20u
-  meas tran ibias_settled avg ibias from=150u to=160u
-  let idd_pd_ua = idd_pd * 1e6
+  meas tran ibias_before avg ibias from=15u to=19.5u
+  meas tran idd_pd avg iblock from=50u to=60u
+  meas tran vref_pd avg v(vref) from=50u to=60u
+  meas tran vbn_pd avg v(vbn) from=50u to=60u
+  meas tran ibias_settled avg ibias from=90u to=100u
+  let iref_1us_ua = ibias_before * 1e6
+  let idd_pd_na = abs(idd_pd) * 1e9
   let vref_pd_mv = abs(vref_pd) * 1e3
   let vbn_pd_mv = abs(vbn_pd) * 1e3
-  let ibias_before_ua = ibias_before * 1e6
   let ibias_settled_ua = ibias_settled * 1e6
-  print idd_pd_ua vref_pd_mv vbn_pd_mv ibias_before_ua ibias_settled_ua
+  print iref_1us_ua idd_pd_na vref_pd_mv vbn_pd_mv ibias_settled_ua
 
-  * wake-up, the last time after pd falls that IBIAS is 10 % from its settled value
-  let ibias_error = abs(ibias - ibias_settled) / abs(ibias_settled)
-  meas tran ibias_in when ibias_error=0.1 fall=last from=100u
-  let ibias_wake_us = (ibias_in - 100u) * 1e6
+  * wake-up, the last time after PD falls that IBIAS is 10 % or more from its value before PD rose
+  let after = time ge 60u
+  let index = vector(length(time))
+  let ibias_out = after * (abs(ibias - ibias_before) ge 0.1 * abs(ibias_before))
+  let ibias_last = vecmax(ibias_out * index)
+  let ibias_wake_us = (time[ibias_last] - 60u) * 1e6
+  let ibias_wake_us = ibias_wake_us * (ibias_wake_us gt 0)
+
+  * IBIAS must be back at its running level; a wake into another level or none takes the whole window
+  if abs(ibias_settled / ibias_before - 1) ge 0.1
+    echo "bias: IBIAS is not back at its running level by the end of the run"
+    let ibias_wake_us = 40
+  end
   print ibias_wake_us
 end
 .endc

@@ -50,7 +50,7 @@ Xlow hn hp vlow vlow vref vbn AUX 0 0 offset_loop
 
 .control
 set num_threads=1
-save vctl senp senn vhigh vlow fwd xdut.loadp i(vdd) i(vprobe) i(vhold) i(vdrive)
+save vctl senp senn vhigh vlow aux fwd xdut.loadp i(vdd) i(vprobe) i(vhold) i(vdrive)
 
 * operating point
 op
@@ -58,7 +58,9 @@ let vctl_v = v(vctl)
 let vctl_min_v = v(vlow)
 let vctl_max_v = v(vhigh)
 let offset_mv = abs(v(senp) - v(senn)) * 1000
-print vctl_v vctl_min_v vctl_max_v offset_mv
+let vctl_floor_mv = abs(v(vlow)) * 1000
+let vctl_ceiling_mv = abs(v(aux) - v(vhigh)) * 1000
+print vctl_v vctl_min_v vctl_max_v offset_mv vctl_floor_mv vctl_ceiling_mv
 
 * supply current and idle stability
 * The load followers oscillate if their compensation is lost, so loadp must stay still here.
@@ -112,8 +114,8 @@ reset
 tran 20n 45u 0 100n
 meas tran idd_pd avg i(vdd) from=35u to=45u
 meas tran vctl_pd avg v(vctl) from=35u to=45u
-let idd_pd_ua = abs(idd_pd) * 1e6
+let idd_pd_na = abs(idd_pd) * 1e9
 let vctl_pd_mv = abs(vctl_pd) * 1e3
-print idd_pd_ua vctl_pd_mv
+print idd_pd_na vctl_pd_mv
 .endc
 .end
