@@ -9,6 +9,8 @@ Xdut IN pdbias OUTP OUTN IBIAS VDD 0 0 0 0 0 0 0 0 frontend
 
 .control
 set num_threads=1
+* KLU factors the extracted netlist's matrix faster; never use it in a noise deck
+option klu
 
 * operating point dark, then at the 50 uA pattern's average
 foreach average 0 25.2e-6

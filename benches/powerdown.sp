@@ -14,6 +14,8 @@ Xdut IN pdbias OUTP OUTN IBIAS VDD 0 0 0 0 0 0 0 PD frontend
 
 .control
 set num_threads=1
+* KLU factors the extracted netlist's matrix faster; never use it in a noise deck
+option klu
 save v(outp) v(outn) v(xdut.vctl) v(xdut.vref) i(vdd) i(vibias)
 
 * dark, then at the 50 uA pattern's average, then at the largest average that the datasheet quotes

@@ -12,6 +12,8 @@ Xdut IN pdbias OUTP OUTN IBIAS VDD vssc vssc vssc vssc vssc vssc vssc vssc front
 
 .control
 set num_threads=1
+* KLU factors the extracted netlist's matrix faster; never use it in a noise deck
+option klu
 save v(outp) v(outn) v(xdut.vref) v(xdut.vbn) v(vssc)
 
 * sweep dark, then at the 50 uA pattern's average

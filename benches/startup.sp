@@ -10,6 +10,8 @@ Xdut IN pdbias OUTP OUTN IBIAS VDD 0 0 0 0 0 0 0 0 frontend
 
 .control
 set num_threads=1
+* KLU factors the extracted netlist's matrix faster; never use it in a noise deck
+option klu
 save i(vibias)
 
 * ramp the supply in 1 us, then in 1 ms, and read IBIAS 20 us after each ramp

@@ -267,3 +267,85 @@ Supply current in power-down with the trim set
    The rows run at code 0. With TRIM at +-31 and PD high the trim decoder's gates leak, and the supply
    current at fast_hot was 316 nA against a few nA at code 0 (the powerdown bench with the code set in a
    copy of the deck, schematic), still under the 10 uA row. The datasheet gives it.
+
+Drawn blocks
+------------
+
+Post-amplifier tail no longer a copy of the bias unit
+   The first drawing of the post-amplifier split the tail into 12.5 um fingers, so the tail no longer
+   mirrored the 5 um bias unit: 4.7 % more current and 2.3 mV less tail headroom. The tail is now 50
+   fingers of 5 um in two rows of 25 under the pair, each finger a copy of the unit.
+
+Narrow pair fingers cost headroom
+   4 um fingers (nf = 24) fall into the kit's narrow-width bins and cost 3.4 mV of tail headroom at ss with
+   low resistors at 85 C. The pair is drawn as 16 fingers of 6 um, as the schematic has it.
+
+Drain li beside the sources
+   Full-length li on the pair's drains, between the li of their two sources, put about 8 fF on each output.
+   The drains are contacted over their upper 1.6 um only, which gains 2.6 % of the block's bandwidth at
+   slow_cold. The 6 um fingers, contacted at one end, still add 1.23 kOhm of gate resistance a finger in
+   the block's own extraction with wire resistance; the front end extracts capacitance only.
+
+A capacitance-only extraction shows no offset
+   With capacitance alone both halves of the post-amplifier extract as exact copies, so an offset row
+   could never fail on the drawing. The post-amplifier's own configuration extracts wire resistance too,
+   and its offset row (at most 0.2 mV at the input, a tenth of the pair's random 1 sigma) reads the
+   source and tail wiring.
+
+Bias block twice its planned area
+   The first bias drawing placed its eleven 30 um filter MIMs as one array beside the devices, 169 by
+   162 um. A MIM may not cover part of a device group (capm.10), so 30 um squares could not sit over the
+   groups. The filter capacitors are now four plates, each over whole device groups, with the same
+   capacitance on each net within 0.3 % at the capacitor corners, and the block is 129 by 104 um.
+   layout/bias.py checks capm.10 on its own shapes, because neither the kit's KLayout deck nor Magic's
+   rules check it.
+
+A strap below metal3's minimum area
+   IBIAS has a single rail, so its metal3 strap was 0.2 um2 (m3.6). Every port strap of the bias now runs
+   to the block's lower edge and carries its label there.
+
+Extracted vref ripple 10 dB above the schematic
+   vref_raw carries 81 fF of wiring on the drawn bias, 18 fF of it to vbn_raw, and the vref ripple rises
+   from -73 to -62 dB at tt (bias block bench). It stays more than 20 dB inside the -40 dB target.
+
+Bias wake-up timed against the wrong level
+   The bias block bench timed IBIAS's wake-up against its own value at the end of the run, as the front
+   end's bench once did, and failed to measure at all when the core never came back. It now times the
+   wake-up against IBIAS before PD rose and gives the whole window (40 us) when IBIAS is not back within
+   10 % of that value by the end of the run.
+
+Schematic slips no longer reached the front end
+   Once the front end simulates the drawn blocks, a slip typed in a cell's schematic alone changes no
+   row, and lvs catches it instead (as with rf_length_typo before). The three circuit faults of the bias
+   and the offset loop (the start-up's kick gate on VDD, its power-down gate inverted, the OTA tail typed
+   L = 2 um) are now slips made alike in the schematic and the layout script, so lvs passes and the front
+   end's rows and the blocks' own rows catch them.
+
+Simulation time
+---------------
+
+The PRBS transient at 5 ps steps
+   The prbs bench took about 460 s a corner in CI, its step set by the 5 ps maximum. At a 20 ps step it
+   took 48 s for the 10 uA pattern at tt (148 s at 5 ps) and gave the same eyes: 372.24 against 372.23 %
+   at tt, and 402.55 and 439.39 % against 402.58 and 439.39 % at slow_cold (schematic postamp, offset_loop
+   and bias). With all four blocks extracted the run is four times slower, because the extracted blocks
+   list every finger as its own device (about 630 MOSFETs against 320), so the step is now 40 ps and the
+   solver KLU: 218 s for both patterns at tt, with eyes of 370.35 and 353.51 % against 370.36 and 353.51 %
+   at 20 ps (a copy of the CI run's deck).
+
+DC sweeps under the kit's HSPICE compatibility
+   The model bench's large-signal deck took 228 s at slow_cold and 60 s at tt. With ``ngbehavior=hsa``,
+   which signoff's ngspice set-up carries for the kit, each DC sweep point of this netlist costs about a
+   quarter of a second, and at slow_cold every point fell back to gmin stepping. A first fix raised the
+   sweep's Newton limit; it was timed by running the deck without signoff's set-up, where the sweep is
+   fast anyway, and it did not help under that set-up. The transfer curves are now 8 ms ramps in a
+   transient, quasi-static for every node that they move: the model bench takes 23 s at slow_cold, and
+   its figures moved by 0.2 % or less (loop unity 48.03 against 47.92 kHz).
+
+Operating points of the trim search
+   Every operating point of the trim deck fails its direct Newton attempt and then converges by gmin
+   stepping. The deck now starts each with gmin stepping (``option noopiter``), which gives the same codes
+   and figures 17 % faster under signoff's set-up. On the four extracted blocks a trim run takes 22 s
+   alone, and KLU brings it to 18 s with the same figures to four digits. The prbs, powerdown, psrr,
+   offset and startup decks use KLU too; the noise decks keep the default solver, because KLU breaks
+   ``.noise``.

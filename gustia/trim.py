@@ -41,8 +41,9 @@ save v(outp) v(outn)
 alter cpd = {cpd}
 
 * Start every operating point with gmin stepping: the direct Newton attempt
-* fails on this netlist and only costs time.
-option noopiter
+* fails on this netlist and only costs time. KLU factors the extracted
+* netlist's matrix faster.
+option noopiter klu
 """
 
 # The static trim levels come from the host's registers through their output resistance.
