@@ -47,10 +47,17 @@ build/prbs/prbs7.spice: gustia/prbs.py | $(VENV)/ready
 	$(PYTHON) -m gustia.prbs --out $@
 
 # the project's test command: the tests, then a whole sign-off of every configuration
+# The block configurations are short and run side by side, each into its own log, before the front end's.
 check: all
 	status=0; \
 	$(MAKE) test || status=1; \
-	for config in $(CONFIGS); do signoff run $$config || status=1; done; \
+	pids=""; \
+	for config in $(filter-out $(CONFIG),$(CONFIGS)); do \
+	  signoff run $$config > build/$$(basename $$config .toml).signoff.log 2>&1 & pids="$$pids $$!"; \
+	done; \
+	for pid in $$pids; do wait $$pid || status=1; done; \
+	for config in $(filter-out $(CONFIG),$(CONFIGS)); do cat build/$$(basename $$config .toml).signoff.log; done; \
+	signoff run $(CONFIG) || status=1; \
 	exit $$status
 
 test: all
@@ -65,8 +72,10 @@ RUN ?= signoff run, from make readme
 readme:
 	for document in README.md doc/datasheet.md; do \
 	  $(PYTHON) scripts/readme_table.py --readme $$document --run "signoff run $(CONFIG), $(RUN)" || exit 1; \
-	  $(PYTHON) scripts/readme_table.py --readme $$document --run "signoff run signoff/tia_pair.toml, $(RUN)" \
-	    --config signoff/tia_pair.toml --table build/signoff/tia_pair/spec/table.md --marker "results tia_pair" || exit 1; \
+	  for block in $(BLOCKS); do \
+	    $(PYTHON) scripts/readme_table.py --readme $$document --run "signoff run signoff/$$block.toml, $(RUN)" \
+	      --config signoff/$$block.toml --table build/signoff/$$block/spec/table.md --marker "results $$block" || exit 1; \
+	  done; \
 	done
 
 # PRBS7 eye of the whole front end at one corner

@@ -108,6 +108,11 @@ post-amplifier's input pair is W = 96 um (nf = 16), and tia_pair has no estimate
 core is drawn and extracted in the main configuration. The other cells keep their estimated wire loads. A
 figure with no limit is printed by the same bench and judged by no row.
 
+The whole run was not repeated after the blocks were drawn. One bench was: ``signoff sim
+benches/crossings.toml headroom --corner ss_low_rc_hot`` on the cells of a0f740a gives the post-amplifier's
+tail 49.2 mV over V_DSAT on a '1' bit, against 52 mV below and the 50 mV budget, so that crossing now
+misses (signoff/pending, budget_postamp_tail_headroom).
+
 TIA pair
 ~~~~~~~~
 

@@ -349,3 +349,10 @@ Operating points of the trim search
    alone, and KLU brings it to 18 s with the same figures to four digits. The prbs, powerdown, psrr,
    offset and startup decks use KLU too; the noise decks keep the default solver, because KLU breaks
    ``.noise``.
+
+CI over its ten minutes
+   With the four blocks extracted, ``.ci/run`` took 1368 s on a clean clone of 6f7fdec, and 845 s on
+   a0f740a with KLU and the 40 ps PRBS step. The spec phase then needs about 3900 s of CPU, half of it in
+   the trim bench's 105 runs; each run spends 10 of its 13 s in 32 operating points, about 330 Newton
+   iterations each by gmin stepping. Neither a fixed gmin ladder (twice as slow) nor nodesets on vbn, vref
+   and vctl (no faster) helped. The block configurations now run side by side before the front end's.

@@ -45,23 +45,35 @@ IBIAS sink for the next stage.
 | Cell | File | Contents |
 |---|---|---|
 | tia_pair | cells/tia_pair.spice, layout/tia_pair.py | main and dummy TIAs (nfet_01v8 M1, res_high_po RD and RF), dummy 0.3 pF MIM to PDREF, degenerated injection pair and its tail, two trim banks of 31 MIM units switched to PDREF by pfets, their decoder and two RC filters, a pfet header gated by PD above each RD; drawn |
-| postamp | cells/postamp.spice | nfet_01v8_lvt differential pair, res_high_po loads, 1 mA tail |
-| offset_loop | cells/offset_loop.spice | res_high_po pre-filter, OTA with a mirrored output stage, 12.7 pF Cint from vctl to vref, an nfet that pulls vctl to VSS with PD high |
-| bias | cells/bias.spice | weak-inversion beta multiplier, start-up with a PD pfet in series with its kick device, RC-filtered vbn and vref, IBIAS sink; PD stops the core and pulls vbn, vref and IBIAS's gate off |
-| frontend | cells/frontend.spice | top level; straps the TIA loops and the OTA output to vctl |
+| postamp | cells/postamp.spice, layout/postamp.py | nfet_01v8_lvt differential pair, res_high_po loads, 1 mA tail; drawn |
+| offset_loop | cells/offset_loop.spice, layout/offset_loop.py | res_high_po pre-filter, OTA with a mirrored output stage, 12.7 pF Cint from vctl to vref, an nfet that pulls vctl to VSS with PD high; drawn |
+| bias | cells/bias.spice, layout/bias.py | weak-inversion beta multiplier, start-up with a PD pfet in series with its kick device, RC-filtered vbn and vref, IBIAS sink; PD stops the core and pulls vbn, vref and IBIAS's gate off; drawn |
+| frontend | cells/frontend.spice | top level; straps the TIA loops and the OTA output to vctl, with estimated strap loads from the floorplan |
 
-The core, tia_pair, is drawn by `layout/tia_pair.py` with klayout.db into `build/gds/tia_pair.gds` (`make
-layout`), 75.0 um by 103.0 um, from the shapes of `layout/draw.py`. The main and dummy M1 fingers are
+Every block is drawn by its own short script in `layout/` with klayout.db into `build/gds/BLOCK.gds` (`make
+layout`), from the shapes of `layout/draw.py`, which draws and does not place or route. The core, tia_pair,
+is 75.0 um by 103.0 um. The main and dummy M1 fingers are
 interleaved in one common-centroid row with shorted end fingers, RD and RF of both sides share one resistor
 array in common centroid with dummy stripes at its ends, the injection pair is interleaved, and inp and inn
 leave the core as mirror images. The two trim banks are mirror images about the pair's axis, each unit beside
 the mirrored place of its twin, so both inputs see the same wiring; the decoder and the filters sit below the
 banks, away from the inputs. The centroids bench reads the drawing and holds each matched group's main and
-dummy centroids within 0.1 um. Every row of the front end is
-simulated with this core as extracted (capacitance only) and the other blocks as schematics with estimated
-wire loads.
+dummy centroids within 0.1 um.
+
+| Block | Size | Matching |
+|---|---|---|
+| tia_pair | 75.0 x 103.0 um | see above |
+| postamp | 21.4 x 39.5 um | LVT pair in one common-centroid row (ABBABAAB from the centre outward) with shorted end pairs; the four load stripes a side interleaved between dummy stripes; the 50 tail fingers, each a copy of the bias unit, in two rows under the pair |
+| offset_loop | 126.4 x 98.6 um | OTA pair in ABBA order; the matched loads side by side in the middle of their row; the pre-filter's sixteen 24.6 um stripes interleaved between dummies; Cint as seven 30 um MIMs with their bottom plates on vref |
+| bias | 129.0 x 103.8 um | XM1 in the middle of a 3 x 3 array with the eight units of XM2; the two mirror rows interleaved and symmetric; R1 between end dummies; the filter MIMs as four plates, each over whole device groups |
+
+Every row of the front end is simulated with the four blocks as extracted from their layouts (capacitance
+only). `cells/frontend.spice` adds the loads of the straps between the blocks, estimated by
+`doc/floorplan.py` from the blocks placed to scale beside the IN and PDREF pads (209 x 205 um in all).
 
 ![tia_pair layout](doc/tia_pair_layout.png)
+
+![The four blocks placed](doc/floorplan.png)
 
 Each leaf cell has its own bench in `benches/blocks` (`make blocks`). The front-end benches in `benches`
 drive IN through the photodiode model (0.3 pF to a clean bias and a current source with 150 ps edges), load
@@ -70,10 +82,9 @@ pfet_01v8.
 
 ## Results
 
-The Source column says, row by row, which netlists made the figure: tia_pair as extracted from its layout and
-the other blocks as schematics with junction areas and estimated wire loads, or the real-number model, whose
-parameters are fitted at each corner from those same netlists. signoff's Status column says "on the schematic" because three of
-the four blocks are still schematics. ground_gain is the project's own row; it is missed at the slow and
+The Source column says, row by row, which netlists made the figure: the four blocks as extracted from
+their layouts, or the real-number model, whose parameters are fitted at each corner from those same
+netlists. The datasheet lists each row's change from the schematics to the extracted blocks. ground_gain is the project's own row; it is missed at the slow and
 fast corners and stays in `signoff/pending` (see doc/design_review.rst, finding 14).
 
 <!-- results: begin -->
@@ -118,8 +129,9 @@ Written by `python3 scripts/readme_table.py` from the spec/table.md of `signoff 
 | offset-loop settling with data after PD falls, from the model started at the powered-down Cint voltage, recorded | model | no limit | 19.803 | us | tt | 12.249 | 30.215 | measured on the schematic (stretch) |
 <!-- results: end -->
 
-The drawn core also has its own sign-off, `signoff/tia_pair.toml` (DRC in KLayout's deck and Magic's full
-rules, LVS in Magic and netgen, extraction), with rows on its block bench alone:
+Each drawn block also has its own sign-off, `signoff/BLOCK.toml` (DRC in KLayout's deck and Magic's full
+rules, LVS in Magic and netgen, extraction), with rows on its block bench alone at tt, slow_cold and
+fast_hot. The core's:
 
 <!-- results tia_pair: begin -->
 Written by `python3 scripts/readme_table.py` from the spec/table.md of `signoff run signoff/tia_pair.toml, in .ci/run on a clean clone of b4fa36e`.
@@ -137,6 +149,21 @@ Written by `python3 scripts/readme_table.py` from the spec/table.md of `signoff 
 | distance between the centroids of the vctl and vref fingers | tia_pair extracted | at most 0.1 | 0 | um | tt | 0 | 0 | met |
 | largest distance over the five bits between a main bit's centroid and its dummy twin's mirror image | tia_pair extracted | at most 0.1 | 0 | um | tt | 0 | 0 | met |
 <!-- results tia_pair: end -->
+
+The post-amplifier's (extracted with wire resistance too, so that its offset row reads the wiring):
+
+<!-- results postamp: begin -->
+<!-- results postamp: end -->
+
+The offset loop's:
+
+<!-- results offset_loop: begin -->
+<!-- results offset_loop: end -->
+
+The bias block's:
+
+<!-- results bias: begin -->
+<!-- results bias: end -->
 
 ## Running it
 
@@ -187,9 +214,9 @@ Verilator (`--binary`) into `build/model/Vgustia_model` and stepped at a fixed t
 | injection pair | i_inj = inj_range tanh(inj_gm vd / inj_range) |
 
 The model bench (`python3 -m gustia.model`) fits these parameters at each corner from two ngspice runs of
-the blocks, wired as in the front end with tia_pair extracted: the TIA pair and the post-amplifier from one AC
+the blocks, wired as in the front end with the four blocks extracted: the TIA pair and the post-amplifier from one AC
 sweep, the offset loop's integrator from the same sweep with the loop opened above a few microhertz, and the
-limits, the injection pair and the OTA's current from DC sweeps. It also runs the whole front end on
+limits, the injection pair and the OTA's current from slow ramps in a transient. It also runs the whole front end on
 transistors for the bandwidth that the model must match and for the input-referred noise, which the model adds
 as seeded white samples, and the front end's operating point with PD high for the voltage that power-down
 leaves on Cint (pd_state_mv; power-down ties vctl and vref both to VSS). It then runs the model four times: a
@@ -208,7 +235,8 @@ Longer runs are make targets outside CI, each recorded in doc/:
 | `make crossings` | the block benches, a headroom bench and the trim bench at the crossing corners (benches/crossings.toml) | doc/crossings.rst |
 | `make pad-trim` | the trim bench with a pad on IN: 150 fF to VSS, and 60 fF over a shield tied to PDREF | doc/datasheet.md |
 | `make opcheck` | the operating point against a supply-ramp transient at the five corners | doc/design_notes.rst |
-| `doc/tia_pair_layout.png` | the picture of the drawn core | |
+| `make doc/BLOCK_layout.png` | the picture of a drawn block | doc/ |
+| `make doc/floorplan.png` | the four blocks placed, and the strap loads that `cells/frontend.spice` carries | doc/floorplan.png |
 
 The PRBS7 pattern (x^7 + x^6 + 1) is written by `python3 -m gustia.prbs` into `build/prbs` when you run
 `make`. It holds the pattern's average for 5 ns before the first edge, so the offset loop is settled at the

@@ -42,10 +42,9 @@ capacitors, 1.71 V, -40 and 85 C), fast_cold and fast_hot (ff, low resistors and
 ## Results
 
 The tables are copied by `make readme` from the last sign-off run (`signoff run` in `.ci/run` on a clean
-clone), whose commit they name. The Source column says which netlists made each figure: tia_pair as extracted
-from its drawn layout (capacitance only) and the other blocks as schematics with junction areas and estimated
-wire loads, or the real-number model fitted from those netlists at the same corner. signoff's Status column
-says "on the schematic" because three of the four blocks are still schematics.
+clone), whose commit they name. The Source column says which netlists made each figure: the four blocks as
+extracted from their drawn layouts (capacitance only), with the estimated loads of the straps between them,
+or the real-number model fitted from those netlists at the same corner.
 
 <!-- results: begin -->
 Written by `python3 scripts/readme_table.py` from the spec/table.md of `signoff run signoff/gustia.toml, in .ci/run on a clean clone of b4fa36e`.
@@ -107,6 +106,32 @@ Written by `python3 scripts/readme_table.py` from the spec/table.md of `signoff 
 | distance between the centroids of the vctl and vref fingers | tia_pair extracted | at most 0.1 | 0 | um | tt | 0 | 0 | met |
 | largest distance over the five bits between a main bit's centroid and its dummy twin's mirror image | tia_pair extracted | at most 0.1 | 0 | um | tt | 0 | 0 | met |
 <!-- results tia_pair: end -->
+
+The post-amplifier's own sign-off (`signoff/postamp.toml`), extracted with wire resistance as well, so that
+its offset row reads the drawn source and tail wiring:
+
+<!-- results postamp: begin -->
+<!-- results postamp: end -->
+
+The offset loop's own sign-off (`signoff/offset_loop.toml`), on its block bench with a stand-in front end
+of gain 0.75 and a fixed 20 uA reference:
+
+<!-- results offset_loop: begin -->
+<!-- results offset_loop: end -->
+
+The bias block's own sign-off (`signoff/bias.toml`):
+
+<!-- results bias: begin -->
+<!-- results bias: end -->
+
+### From schematic to extracted
+
+Each row's worst figure with postamp, offset_loop and bias as schematics with estimated wire loads
+(tia_pair already extracted), against the same row with all four blocks extracted and the strap loads of
+the floorplan. The margin change is the change of the distance between the worst figure and its limit.
+
+<!-- extraction change: begin -->
+<!-- extraction change: end -->
 
 ### Unmet and stretch figures
 
@@ -200,19 +225,69 @@ range of about 95 fF. The ESD devices' own capacitance to VSS stays unmatched, s
 this way (the same run, cshield), every trimmed row holds at tt and slow_hot with 0.255 and 0.3 pF, except the
 ground gain from 100 MHz to 1 GHz at tt with 0.3 pF (-19.7 dB).
 
-### Drawn core
+### Layout
+
+Each block is drawn by its own script in `layout/` on the shared shapes of `layout/draw.py`, and passes its
+own DRC, LVS and extraction (`signoff run signoff/BLOCK.toml`). The pictures are written by
+`doc/layout_picture.py` and the floorplan by `doc/floorplan.py`.
+
+| Block | Size | Area |
+|---|---|---|
+| tia_pair | 75.0 x 103.0 um | 7727 um2 |
+| postamp | 21.4 x 39.5 um | 847 um2 |
+| offset_loop | 126.4 x 98.6 um | 12469 um2 |
+| bias | 129.0 x 103.8 um | 13386 um2 |
+| front end, the four placed | 209.0 x 204.6 um | 42765 um2 |
+
+![The four blocks placed beside the IN and PDREF pads](floorplan.png)
+
+The floorplan places tia_pair beside the IN and PDREF pads, the post-amplifier on top of it over the TIA
+outputs, so that tiap and tian run 25 um, and the offset loop and the bias, which are mostly MIM, behind
+them. The front end's netlist carries the loads of the straps between the blocks that the floorplan
+estimates from the ports' places (metal2 or metal3 to substrate, from the kit's Magic technology file).
+Matched nets are drawn as mirror images at the longer length of the two.
+
+| Net | Strap | Load |
+|---|---|---|
+| IN and the dummy's input, to fbp and fbn | 44 um of metal2 | 3.7 fF each |
+| tiap, tian | 25 um of metal2 | 2.1 fF each |
+| OUTP, OUTN, to the offset loop | 49 um of metal2 | 4.2 fF each |
+| vctl | 181 um of metal2 | 15.3 fF |
+| vref | 292 um of metal3 | 27.5 fF |
+| vbn | 315 um of metal3 | 29.7 fF |
 
 ![The drawn TIA pair core](tia_pair_layout.png)
 
-The core (75.0 um by 103.0 um, 7727 um2) is drawn by `layout/tia_pair.py` from the shapes of
-`layout/draw.py`. The main and dummy M1 fingers are interleaved in one common-centroid row with shorted
-dummies at its ends, RD and RF of both sides share one common-centroid resistor array with dummy stripes at
-its ends, the injection pair is interleaved, and inp and inn leave the core as mirror images. The MIM's top
-plate is contacted by a small via pad, so that little metal4 lies over the plate. The two trim banks, 8 by 4
-units each above their row of switches, are mirror images about the pair's axis, each bit placed in point
-symmetry about its bank's centre; the decoder and the two filters sit below them. The two PD headers, 24 gates each, sit
-on either side of the resistor array as mirror images. The centroids bench holds
-the main and dummy centroids of every matched group within 0.1 um (all are 0 um).
+The core is drawn by `layout/tia_pair.py`. The main and dummy M1 fingers are interleaved in one
+common-centroid row with shorted dummies at its ends, RD and RF of both sides share one common-centroid
+resistor array with dummy stripes at its ends, the injection pair is interleaved, and inp and inn leave the
+core as mirror images. The MIM's top plate is contacted by a small via pad, so that little metal4 lies over
+the plate. The two trim banks, 8 by 4 units each above their row of switches, are mirror images about the
+pair's axis, each bit placed in point symmetry about its bank's centre; the decoder and the two filters sit
+below them. The two PD headers, 24 gates each, sit on either side of the resistor array as mirror images.
+The centroids bench holds the main and dummy centroids of every matched group within 0.1 um (all are 0 um).
+
+![The drawn post-amplifier](postamp_layout.png)
+
+The post-amplifier's LVT pair is one common-centroid row of 16 fingers a side (ABBABAAB from the centre
+outward, so that both halves have the same sums of distances and of squared distances from the centre) with
+a shorted pair at each end. The drains are contacted over their upper 1.6 um only, to keep the outputs'
+capacitance low. The four load stripes a side are interleaved between dummy stripes above the pair, and the
+50 tail fingers, each a copy of the 5 um bias unit, sit in two rows under it.
+
+![The drawn offset loop](offset_loop_layout.png)
+
+The offset loop's OTA pair is drawn in ABBA order and its matched loads side by side in the middle of their
+row. The pre-filter is sixteen 24.6 um stripes, eight a side in series, interleaved between dummies, so that
+both chains share a centroid. Cint is seven 30 um MIMs with their bottom plates on vref and their top plates
+on vctl.
+
+![The drawn bias block](bias_layout.png)
+
+The bias's XM1 sits in the middle of a 3 x 3 array with the eight units of XM2, the two mirror rows are
+interleaved and symmetric, and R1 lies between two end dummies. The long filter resistors are straight
+stripes in series. The filter capacitors are four MIM plates, each over whole device groups, because a MIM
+may not cover part of one (capm.10); this keeps the block within 130 by 110 um.
 
 ## Trim
 
@@ -242,8 +317,8 @@ The front end has no pull on PD; drive it from power-up, for example from a regi
 
 The powerdown bench runs the front end, raises PD at 20 us, reads the supply current from 60 to 80 us, lowers
 PD at 80 us and times IBIAS and OUTP - OUTN as they come back. Supply current with PD high, code 0, and the
-time after PD falls until IBIAS stays within 10 % of its value before PD rose, at each corner (tia_pair
-extracted, the other blocks as schematics):
+time after PD falls until IBIAS stays within 10 % of its value before PD rose, at each corner (four blocks
+extracted):
 
 <!-- Written by `python3 -m gustia.crossings_table --markdown --row "powerdown_current:...:max" --row
 "ibias_wake:...:max"` from spec/values.csv of `signoff run signoff/gustia.toml`, in .ci/run on a clean clone
@@ -334,7 +409,7 @@ temperature coefficient and can find a false operating point with it.
 ## Real-number model
 
 `model/` holds a SystemVerilog model with real-valued ports, built by Verilator. Its parameters are fitted at
-each corner from the blocks' own netlists (tia_pair extracted), and its bandwidth is held within 10 % of the
+each corner from the blocks' own netlists (all four extracted), and its bandwidth is held within 10 % of the
 transistors' at the same corner (model_bandwidth). It gives the long PRBS7 eyes with noise and the offset
 loop's settling with data after power-up and after PD falls (from the Cint voltage of the powered-down
 operating point), which the transistor benches can't afford. Run it alone with
