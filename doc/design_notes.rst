@@ -355,4 +355,5 @@ CI over its ten minutes
    a0f740a with KLU and the 40 ps PRBS step. The spec phase then needs about 3900 s of CPU, half of it in
    the trim bench's 105 runs; each run spends 10 of its 13 s in 32 operating points, about 330 Newton
    iterations each by gmin stepping. Neither a fixed gmin ladder (twice as slow) nor nodesets on vbn, vref
-   and vctl (no faster) helped. The block configurations now run side by side before the front end's.
+   and vctl (no faster) helped. The block configurations now run side by side before the front end's, and
+   ``.ci/run`` took 788 s on a clean clone of 02560fe, still over the plan's ten minutes (signoff/pending).

@@ -88,45 +88,45 @@ netlists. The datasheet lists each row's change from the schematics to the extra
 fast corners and stays in `signoff/pending` (see doc/design_review.rst, finding 14).
 
 <!-- results: begin -->
-Written by `python3 scripts/readme_table.py` from the spec/table.md of `signoff run signoff/gustia.toml, in .ci/run on a clean clone of b4fa36e`.
+Written by `python3 scripts/readme_table.py` from the spec/table.md of `signoff run signoff/gustia.toml, in .ci/run on a clean clone of 02560fe`.
 
 | Row | Source | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|---|
-| differential transimpedance at 10 MHz | tia_pair extracted; postamp, offset_loop, bias schematic | at least 66 | 75.183 | dBOhm | fast_hot | 75.183 | 79.091 | met on the schematic |
-| -3 dB bandwidth of the differential transimpedance | tia_pair extracted; postamp, offset_loop, bias schematic | at least 350 | 567.09 | MHz | slow_hot | 567.09 | 810.46 | met on the schematic |
-| TIA loop phase margin, main and dummy | tia_pair extracted; postamp, offset_loop, bias schematic | at least 50 | 83.175 | deg | slow_cold | 83.175 | 92.401 | met on the schematic |
-| offset-cancellation loop phase margin | tia_pair extracted; postamp, offset_loop, bias schematic | at least 60 | 75.529 | deg | slow_cold | 75.529 | 78.538 | met on the schematic |
-| supply to differential output, worst from 1 kHz to 100 MHz | tia_pair extracted; postamp, offset_loop, bias schematic | at most -20 | -33.481 | dB | slow_hot | -48.794 | -33.481 | met on the schematic |
-| supply to differential output, every mismatch sample | tia_pair extracted; postamp, offset_loop, bias schematic | at most -20 | -44.445 | dB | tt sample 30 | -50.482 | -44.445 | met on the schematic |
-| supply to differential output, stretch | tia_pair extracted; postamp, offset_loop, bias schematic | at most -30 | -33.481 | dB | slow_hot | -48.794 | -33.481 | met on the schematic (stretch) |
-| untrimmed differential output offset from the operating point | tia_pair extracted; postamp, offset_loop, bias schematic | at most 5 | 3.5873 | mV | tt sample 27 | 0.0079047 | 3.5873 | met on the schematic |
-| input-referred noise current, output noise to 500 MHz over midband transimpedance | tia_pair extracted; postamp, offset_loop, bias schematic | at most 200 | 123.37 | nA | tt | 123.37 | 123.37 | met on the schematic |
-| input-referred noise current, stretch | tia_pair extracted; postamp, offset_loop, bias schematic | at most 150 | 123.37 | nA | tt | 123.37 | 123.37 | met on the schematic (stretch) |
-| supply power from a transient | tia_pair extracted; postamp, offset_loop, bias schematic | at most 9 | 5.9749 | mW | tt | 5.9749 | 5.9749 | met on the schematic |
-| eye opening about 0 V, share of Ipp x 1995 Ohm, worst of 10 and 50 uA patterns | tia_pair extracted; postamp, offset_loop, bias schematic | at least 70 | 355.41 | % | tt | 355.41 | 372.23 | met on the schematic |
-| eye opening about 0 V, share of Ipp x 1995 Ohm, worst of 10 and 50 uA patterns | tia_pair extracted; postamp, offset_loop, bias schematic | at least 70 | 276.21 | % | fast_cold | 276.21 | 448.46 | met on the schematic |
-| bias reference current after fast and slow supply ramps | tia_pair extracted; postamp, offset_loop, bias schematic | at least 10, at most 40 | 14.757 | uA | slow_cold | 14.757 | 26.474 | met on the schematic |
-| model bandwidth against the transistors at the same corner | model | at most 10 | 2.545 | % | slow_hot | 0.50767 | 2.545 | met on the schematic |
-| long PRBS7 eye from the model, recorded | model | no limit | 326.51 | % | tt | 247.47 | 419.08 | measured on the schematic (stretch) |
-| offset-loop settling after power-up with data, from the model, recorded | model | no limit | 19.803 | us | tt | 12.249 | 30.215 | measured on the schematic (stretch) |
-| OUTP - OUTN against the chip's ground moving against the board, 1 kHz to 100 MHz, dark and at 25 uA average | tia_pair extracted; postamp, offset_loop, bias schematic | at most -20 | -13.005 | dB | slow_hot | -57.461 | -13.005 | missed on the schematic |
-| -3 dB bandwidth with the core extracted, before the integrator's pad on IN | tia_pair extracted; postamp, offset_loop, bias schematic | at least 420 | 567.09 | MHz | slow_hot | 567.09 | 810.46 | met on the schematic |
-| -3 dB bandwidth with all 31 trim units on the main (31) or the dummy (-31) input | tia_pair extracted; postamp, offset_loop, bias schematic | at least 420 | 485.21 | MHz | slow_hot code=31 | 485.21 | 811.75 | met on the schematic |
-| input-referred noise current with all 31 trim units on either input (the plan's budget) | tia_pair extracted; postamp, offset_loop, bias schematic | at most 130 | 124.34 | nA | tt code=31 | 124.33 | 124.34 | met on the schematic |
-| trimmed: OUTP - OUTN against the chip's ground moving, 1 kHz to 100 MHz | tia_pair extracted; postamp, offset_loop, bias schematic | at most -30 | -39.741 | dB | slow_hot cpd=255f | -58.008 | -39.741 | met on the schematic |
-| trimmed: OUTP - OUTN against the chip's ground moving, 100 MHz to 1 GHz | tia_pair extracted; postamp, offset_loop, bias schematic | at most -20 | -16.86 | dB | slow_cold cpd=255f | -32.319 | -16.86 | missed on the schematic |
-| trimmed: supply to OUTP - OUTN, 1 kHz to 100 MHz | tia_pair extracted; postamp, offset_loop, bias schematic | at most -40 | -43.522 | dB | slow_cold cpd=255f | -49.904 | -43.522 | met on the schematic |
-| trimmed: supply to OUTP - OUTN, 100 MHz to 1 GHz | tia_pair extracted; postamp, offset_loop, bias schematic | at most -30 | -33.045 | dB | slow_cold cpd=255f | -48.103 | -33.045 | met on the schematic |
-| trimmed: supply to OUTP - OUTN, 1 kHz to 100 MHz, every mismatch sample, each trimmed afresh | tia_pair extracted; postamp, offset_loop, bias schematic | at most -40 | -44.141 | dB | tt cpd=255f sample 30 | -50.911 | -44.141 | met on the schematic |
-| steps between the code found and the nearer end of the range | tia_pair extracted; postamp, offset_loop, bias schematic | at least 1 | 5 | steps | fast_cold cpd=345f | 5 | 31 | met on the schematic |
-| supply current with PD high, from a transient | tia_pair extracted; postamp, offset_loop, bias schematic | at most 1000 | 1.0826 | nA | tt | 1.0826 | 1.0826 | met on the schematic |
-| supply current with PD high, from a transient, every corner | tia_pair extracted; postamp, offset_loop, bias schematic | at most 10000 | 4.6734 | nA | fast_hot | 0.85954 | 4.6734 | met on the schematic |
-| time after PD falls until IBIAS stays within 10 % of its settled value | tia_pair extracted; postamp, offset_loop, bias schematic | at most 10 | 4.8881 | us | slow_cold | 2.9777 | 4.8881 | met on the schematic |
-| phase margin of the OTA's follower loop, broken at gatep by double injection | tia_pair extracted; postamp, offset_loop, bias schematic | at least 50 | 54.445 | deg | fast_cold | 54.445 | 63.8 | met on the schematic |
-| phase margin of the bias core's loop, broken at pgate by double injection | tia_pair extracted; postamp, offset_loop, bias schematic | at least 50 | 103.13 | deg | fast_cold | 103.13 | 106.64 | met on the schematic |
-| differential output offset from the operating point at 39 uA average, every corner | tia_pair extracted; postamp, offset_loop, bias schematic | at most 5 | 0.8948 | mV | slow_cold | 0.24159 | 0.8948 | met on the schematic |
-| offset-loop unity-gain frequency of the model, fitted from the blocks at the corner | model | at least 5, at most 100 | 32.319 | kHz | slow_hot | 32.319 | 69.596 | met on the schematic |
-| offset-loop settling with data after PD falls, from the model started at the powered-down Cint voltage, recorded | model | no limit | 19.803 | us | tt | 12.249 | 30.215 | measured on the schematic (stretch) |
+| differential transimpedance at 10 MHz | tia_pair, postamp, offset_loop, bias extracted | at least 66 | 75.253 | dBOhm | fast_hot | 75.253 | 78.913 | met |
+| -3 dB bandwidth of the differential transimpedance | tia_pair, postamp, offset_loop, bias extracted | at least 350 | 550.69 | MHz | slow_hot | 550.69 | 786.69 | met |
+| TIA loop phase margin, main and dummy | tia_pair, postamp, offset_loop, bias extracted | at least 50 | 82.425 | deg | slow_cold | 82.425 | 91.836 | met |
+| offset-cancellation loop phase margin | tia_pair, postamp, offset_loop, bias extracted | at least 60 | 75.373 | deg | slow_cold | 75.373 | 77.918 | met |
+| supply to differential output, worst from 1 kHz to 100 MHz | tia_pair, postamp, offset_loop, bias extracted | at most -20 | -33.602 | dB | slow_hot | -47.451 | -33.602 | met |
+| supply to differential output, every mismatch sample | tia_pair, postamp, offset_loop, bias extracted | at most -20 | -41.899 | dB | tt sample 2 | -50.076 | -41.899 | met |
+| supply to differential output, stretch | tia_pair, postamp, offset_loop, bias extracted | at most -30 | -33.602 | dB | slow_hot | -47.451 | -33.602 | met (stretch) |
+| untrimmed differential output offset from the operating point | tia_pair, postamp, offset_loop, bias extracted | at most 5 | 2.819 | mV | tt sample 15 | 0.027299 | 2.819 | met |
+| input-referred noise current, output noise to 500 MHz over midband transimpedance | tia_pair, postamp, offset_loop, bias extracted | at most 200 | 123.04 | nA | tt | 123.04 | 123.04 | met |
+| input-referred noise current, stretch | tia_pair, postamp, offset_loop, bias extracted | at most 150 | 123.04 | nA | tt | 123.04 | 123.04 | met (stretch) |
+| supply power from a transient | tia_pair, postamp, offset_loop, bias extracted | at most 9 | 5.9749 | mW | tt | 5.9749 | 5.9749 | met |
+| eye opening about 0 V, share of Ipp x 1995 Ohm, worst of 10 and 50 uA patterns | tia_pair, postamp, offset_loop, bias extracted | at least 70 | 353.51 | % | tt | 353.51 | 370.35 | met |
+| eye opening about 0 V, share of Ipp x 1995 Ohm, worst of 10 and 50 uA patterns | tia_pair, postamp, offset_loop, bias extracted | at least 70 | 279.51 | % | fast_cold | 279.51 | 439.29 | met |
+| bias reference current after fast and slow supply ramps | tia_pair, postamp, offset_loop, bias extracted | at least 10, at most 40 | 14.665 | uA | slow_cold | 14.665 | 26.579 | met |
+| model bandwidth against the transistors at the same corner | model | at most 10 | 1.0567 | % | slow_hot | 0.091857 | 1.0567 | met |
+| long PRBS7 eye from the model, recorded | model | no limit | 325.27 | % | tt | 249.62 | 409.98 | measured (stretch) |
+| offset-loop settling after power-up with data, from the model, recorded | model | no limit | 19.803 | us | tt | 11.841 | 30.623 | measured (stretch) |
+| OUTP - OUTN against the chip's ground moving against the board, 1 kHz to 100 MHz, dark and at 25 uA average | tia_pair, postamp, offset_loop, bias extracted | at most -20 | -13.183 | dB | slow_hot | -57.841 | -13.183 | missed |
+| -3 dB bandwidth with the core extracted, before the integrator's pad on IN | tia_pair, postamp, offset_loop, bias extracted | at least 420 | 550.69 | MHz | slow_hot | 550.69 | 786.69 | met |
+| -3 dB bandwidth with all 31 trim units on the main (31) or the dummy (-31) input | tia_pair, postamp, offset_loop, bias extracted | at least 420 | 474.09 | MHz | slow_hot code=31 | 474.09 | 787.49 | met |
+| input-referred noise current with all 31 trim units on either input (the plan's budget) | tia_pair, postamp, offset_loop, bias extracted | at most 130 | 124.01 | nA | tt code=31 | 124 | 124.01 | met |
+| trimmed: OUTP - OUTN against the chip's ground moving, 1 kHz to 100 MHz | tia_pair, postamp, offset_loop, bias extracted | at most -30 | -39.653 | dB | slow_hot cpd=255f | -58.457 | -39.653 | met |
+| trimmed: OUTP - OUTN against the chip's ground moving, 100 MHz to 1 GHz | tia_pair, postamp, offset_loop, bias extracted | at most -20 | -16.294 | dB | slow_cold cpd=255f | -30.685 | -16.294 | missed |
+| trimmed: supply to OUTP - OUTN, 1 kHz to 100 MHz | tia_pair, postamp, offset_loop, bias extracted | at most -40 | -41.306 | dB | slow_cold cpd=255f | -48.655 | -41.306 | met |
+| trimmed: supply to OUTP - OUTN, 100 MHz to 1 GHz | tia_pair, postamp, offset_loop, bias extracted | at most -30 | -32.633 | dB | slow_cold cpd=255f | -44.945 | -32.633 | met |
+| trimmed: supply to OUTP - OUTN, 1 kHz to 100 MHz, every mismatch sample, each trimmed afresh | tia_pair, postamp, offset_loop, bias extracted | at most -40 | -41.712 | dB | tt cpd=255f sample 2 | -50.735 | -41.712 | met |
+| steps between the code found and the nearer end of the range | tia_pair, postamp, offset_loop, bias extracted | at least 1 | 5 | steps | fast_cold cpd=345f | 5 | 31 | met |
+| supply current with PD high, from a transient | tia_pair, postamp, offset_loop, bias extracted | at most 1000 | 1.3487 | nA | tt | 1.3487 | 1.3487 | met |
+| supply current with PD high, from a transient, every corner | tia_pair, postamp, offset_loop, bias extracted | at most 10000 | 5.1832 | nA | fast_hot | 1.0899 | 5.1832 | met |
+| time after PD falls until IBIAS stays within 10 % of its settled value | tia_pair, postamp, offset_loop, bias extracted | at most 10 | 5.0691 | us | slow_cold | 3.0745 | 5.0691 | met |
+| phase margin of the OTA's follower loop, broken at gatep by double injection | tia_pair, postamp, offset_loop, bias extracted | at least 50 | 55.208 | deg | fast_cold | 55.208 | 64.199 | met |
+| phase margin of the bias core's loop, broken at pgate by double injection | tia_pair, postamp, offset_loop, bias extracted | at least 50 | 103.81 | deg | fast_cold | 103.81 | 107.51 | met |
+| differential output offset from the operating point at 39 uA average, every corner | tia_pair, postamp, offset_loop, bias extracted | at most 5 | 0.9107 | mV | slow_cold | 0.23988 | 0.9107 | met |
+| offset-loop unity-gain frequency of the model, fitted from the blocks at the corner | model | at least 5, at most 100 | 31.528 | kHz | slow_hot | 31.528 | 70.129 | met |
+| offset-loop settling with data after PD falls, from the model started at the powered-down Cint voltage, recorded | model | no limit | 19.803 | us | tt | 11.841 | 30.623 | measured (stretch) |
 <!-- results: end -->
 
 Each drawn block also has its own sign-off, `signoff/BLOCK.toml` (DRC in KLayout's deck and Magic's full
@@ -134,15 +134,15 @@ rules, LVS in Magic and netgen, extraction), with rows on its block bench alone 
 fast_hot. The core's:
 
 <!-- results tia_pair: begin -->
-Written by `python3 scripts/readme_table.py` from the spec/table.md of `signoff run signoff/tia_pair.toml, in .ci/run on a clean clone of b4fa36e`.
+Written by `python3 scripts/readme_table.py` from the spec/table.md of `signoff run signoff/tia_pair.toml, in .ci/run on a clean clone of 02560fe`.
 
 | Row | Source | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|---|
-| main minus dummy output against VDD, equal MIMs on both inputs, 1 kHz to 1 GHz, extracted core | tia_pair extracted | at most -50 | -54.336 | dB | slow_cold | -58.282 | -54.336 | met |
+| main minus dummy output against VDD, equal MIMs on both inputs, 1 kHz to 1 GHz, extracted core | tia_pair extracted | at most -50 | -54.325 | dB | slow_cold | -58.29 | -54.325 | met |
 | capacitance added by all 31 units on the smaller side, extracted core | tia_pair extracted | at least 90 | 95.396 | fF | fast_hot | 95.396 | 159.7 | met |
 | capacitance added by one unit on either input, extracted core | tia_pair extracted | at most 6 | 5.6433 | fF | slow_cold | 3.418 | 5.6433 | met |
-| main TIA loop phase margin, extracted core | tia_pair extracted | at least 50 | 80.937 | deg | slow_cold | 80.937 | 91.363 | met |
-| dummy TIA loop phase margin, extracted core | tia_pair extracted | at least 50 | 80.93 | deg | slow_cold | 80.93 | 91.357 | met |
+| main TIA loop phase margin, extracted core | tia_pair extracted | at least 50 | 80.933 | deg | slow_cold | 80.933 | 91.355 | met |
+| dummy TIA loop phase margin, extracted core | tia_pair extracted | at least 50 | 80.926 | deg | slow_cold | 80.926 | 91.349 | met |
 | distance between the centroids of the main and dummy M1 fingers | tia_pair extracted | at most 0.1 | 0 | um | tt | 0 | 0 | met |
 | distance between the centroids of the main and dummy RD stripes | tia_pair extracted | at most 0.1 | 0 | um | tt | 0 | 0 | met |
 | distance between the centroids of the main and dummy RF stripes | tia_pair extracted | at most 0.1 | 0 | um | tt | 0 | 0 | met |
@@ -153,16 +153,58 @@ Written by `python3 scripts/readme_table.py` from the spec/table.md of `signoff 
 The post-amplifier's (extracted with wire resistance too, so that its offset row reads the wiring):
 
 <!-- results postamp: begin -->
+Written by `python3 scripts/readme_table.py` from the spec/table.md of `signoff run signoff/postamp.toml, in .ci/run on a clean clone of 02560fe`.
+
+| Row | Source | Limit | Worst | Unit | Where | Least | Greatest | Status |
+|---|---|---|---|---|---|---|---|---|
+| differential gain at 1 MHz, loaded by the next stage, extracted block | postamp extracted | at least 1.5 | 2.6318 | V/V | fast_hot | 2.6318 | 4.205 | met |
+| differential -3 dB bandwidth, loaded by the next stage, extracted block | postamp extracted | at least 1 | 1.0429 | GHz | slow_cold | 1.0429 | 1.552 | met |
+| input-referred offset of one half against its mirror image, both inputs at one level, extracted block | postamp extracted | at most 0.2 | 0.094528 | mV | fast_hot | 0.086822 | 0.094528 | met |
 <!-- results postamp: end -->
 
 The offset loop's:
 
 <!-- results offset_loop: begin -->
+Written by `python3 scripts/readme_table.py` from the spec/table.md of `signoff run signoff/offset_loop.toml, in .ci/run on a clean clone of 02560fe`.
+
+| Row | Source | Limit | Worst | Unit | Where | Least | Greatest | Status |
+|---|---|---|---|---|---|---|---|---|
+| OTA differential transconductance, output held at vref, extracted block | offset_loop extracted | at least 2, at most 4 | 2.524 | uS | tt | 2.524 | 2.524 | met |
+| OTA DC gain, gm over output conductance, extracted block | offset_loop extracted | at least 55 | 65.314 | dB | tt | 65.314 | 65.314 | met |
+| OTA DC gain, gm over output conductance, extracted block | offset_loop extracted | at least 50 | 64.899 | dB | slow_cold | 64.899 | 65.611 | met |
+| offset-loop DC gain with the stand-in front end, extracted block | offset_loop extracted | at least 52 | 62.819 | dB | tt | 62.819 | 62.819 | met |
+| offset-loop DC gain with the stand-in front end, extracted block | offset_loop extracted | at least 46 | 62.405 | dB | slow_cold | 62.405 | 63.116 | met |
+| offset-loop unity-gain frequency with the stand-in front end, extracted block | offset_loop extracted | at least 20, at most 50 | 23.292 | kHz | tt | 23.292 | 23.292 | met |
+| offset-loop unity-gain frequency with the stand-in front end, extracted block | offset_loop extracted | at least 5, at most 100 | 22.654 | kHz | fast_hot | 22.654 | 26.056 | met |
+| offset-loop phase margin by double injection with the stand-in front end, extracted block | offset_loop extracted | at least 75 | 82.782 | deg | tt | 82.782 | 82.782 | met |
+| offset-loop phase margin by double injection with the stand-in front end, extracted block | offset_loop extracted | at least 60 | 81.877 | deg | slow_cold | 81.877 | 83.366 | met |
+| senp - senn with the loop closed, magnitude, extracted block | offset_loop extracted | at most 5 | 0.23275 | mV | fast_hot | 0.18784 | 0.23275 | met |
+| OTA output above VSS with 0.2 V of differential input, open loop, extracted block | offset_loop extracted | at most 200 | 1.8862 | mV | fast_hot | 0.13457 | 1.8862 | met |
+| OTA output below VDD with 0.2 V of differential input, open loop, extracted block | offset_loop extracted | at most 200 | 1.271 | mV | fast_hot | 0.094295 | 1.271 | met |
+| peak-to-peak of loadp over 3 us of an idle transient, extracted block | offset_loop extracted | at most 1 | 2.8075e-08 | mV | tt | 1.6576e-08 | 2.8075e-08 | met |
+| OTA supply current from VDD, mean over an idle transient, extracted block | offset_loop extracted | at most 2 | 0.80082 | uA | tt | 0.80082 | 0.80082 | met |
+| supply current from VDD with PD high, 30 to 40 us after PD rises, extracted block | offset_loop extracted | at most 1000 | 0.94458 | nA | tt | 0.94458 | 0.94458 | met |
+| supply current from VDD with PD high, 30 to 40 us after PD rises, extracted block | offset_loop extracted | at most 10000 | 0.94458 | nA | tt | 0.83131 | 0.94458 | met |
 <!-- results offset_loop: end -->
 
 The bias block's:
 
 <!-- results bias: begin -->
+Written by `python3 scripts/readme_table.py` from the spec/table.md of `signoff run signoff/bias.toml, in .ci/run on a clean clone of 02560fe`.
+
+| Row | Source | Limit | Worst | Unit | Where | Least | Greatest | Status |
+|---|---|---|---|---|---|---|---|---|
+| IBIAS sunk into a diode-connected pfet, 0.1 ms after a 1 ms supply ramp | bias extracted | at least 14, at most 28 | 14.779 | uA | slow_cold | 14.779 | 26.782 | met |
+| IBIAS from 15 to 19.5 us after a 1 us supply ramp | bias extracted | at least 14, at most 28 | 14.783 | uA | slow_cold | 14.783 | 26.783 | met |
+| worst vref over VDD from 1 kHz to 100 MHz, 10 pF standing in for Cint | bias extracted | at most -40 | -62.463 | dB | tt | -62.463 | -62.463 | met |
+| worst vref over VDD from 1 kHz to 100 MHz, every corner | bias extracted | at most -35 | -61.663 | dB | fast_hot | -63.457 | -61.663 | met |
+| worst vbn over VDD from 1 kHz to 100 MHz, loaded by 60 unit fingers | bias extracted | at most -40 | -42.318 | dB | tt | -42.318 | -42.318 | met |
+| worst vbn over VDD from 1 kHz to 100 MHz, every corner | bias extracted | at most -35 | -41.168 | dB | fast_hot | -43.473 | -41.168 | met |
+| supply current with PD high, 30 to 40 us after PD rises, IBIAS load included | bias extracted | at most 1000 | 0.14177 | nA | tt | 0.14177 | 0.14177 | met |
+| supply current with PD high, 30 to 40 us after PD rises, every corner | bias extracted | at most 10000 | 0.31471 | nA | fast_hot | 0.11703 | 0.31471 | met |
+| vref with PD high, magnitude | bias extracted | at most 10 | 0.00049927 | mV | fast_hot | 5.1406e-05 | 0.00049927 | met |
+| vbn with PD high, magnitude | bias extracted | at most 10 | 0.00041407 | mV | fast_hot | 0.00029682 | 0.00041407 | met |
+| time after PD falls until IBIAS stays within 10 % of its value before PD rose | bias extracted | at most 10 | 5.0199 | us | slow_cold | 3.0622 | 5.0199 | met |
 <!-- results bias: end -->
 
 ## Running it
@@ -261,7 +303,7 @@ Hold PD low from power-up; high powers the front end down (see the datasheet's P
    holds over supply and temperature. If OUTP - OUTN follows the tone strongly at every code, PDREF is open
    or tied elsewhere.
 
-The trim bench finds these codes (`signoff run` in `.ci/run` on clean clones of 4a25908 and b4fa36e, PDREF at both
+The trim bench finds these codes (`signoff run` in `.ci/run` on clean clones of 4a25908, b4fa36e and 02560fe, PDREF at both
 ends of its range):
 
 | Corner | 0.255 pF | 0.3 pF | 0.345 pF |

@@ -33,7 +33,7 @@ stage.
 | Average photocurrent | up to 39 uA | the offset bench at 39 uA leaves at most 0.9 mV of output offset at the five corners (output_offset_max_average, slow_cold); the injection pair steers 39 to 58 uA at +-0.3 V of vctl - vref over the locked and crossing corners (doc/crossings.rst) |
 | PD | low to run, high to power down | static; hold it low from power-up |
 | Output load | one post-amplifier input pair (nfet_01v8_lvt, W = 96 um) and its wiring | |
-| IBIAS load | a diode-connected pfet_01v8 to VDD | 14.8 to 26.5 uA over the corners |
+| IBIAS load | a diode-connected pfet_01v8 to VDD | 14.7 to 26.6 uA over the corners |
 
 The locked corners are tt (1.8 V, 27 C), slow_cold and slow_hot (ss transistors, high resistors and
 capacitors, 1.71 V, -40 and 85 C), fast_cold and fast_hot (ff, low resistors and capacitors, 1.89 V, -40 and
@@ -47,59 +47,59 @@ extracted from their drawn layouts (capacitance only), with the estimated loads 
 or the real-number model fitted from those netlists at the same corner.
 
 <!-- results: begin -->
-Written by `python3 scripts/readme_table.py` from the spec/table.md of `signoff run signoff/gustia.toml, in .ci/run on a clean clone of b4fa36e`.
+Written by `python3 scripts/readme_table.py` from the spec/table.md of `signoff run signoff/gustia.toml, in .ci/run on a clean clone of 02560fe`.
 
 | Row | Source | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|---|
-| differential transimpedance at 10 MHz | tia_pair extracted; postamp, offset_loop, bias schematic | at least 66 | 75.183 | dBOhm | fast_hot | 75.183 | 79.091 | met on the schematic |
-| -3 dB bandwidth of the differential transimpedance | tia_pair extracted; postamp, offset_loop, bias schematic | at least 350 | 567.09 | MHz | slow_hot | 567.09 | 810.46 | met on the schematic |
-| TIA loop phase margin, main and dummy | tia_pair extracted; postamp, offset_loop, bias schematic | at least 50 | 83.175 | deg | slow_cold | 83.175 | 92.401 | met on the schematic |
-| offset-cancellation loop phase margin | tia_pair extracted; postamp, offset_loop, bias schematic | at least 60 | 75.529 | deg | slow_cold | 75.529 | 78.538 | met on the schematic |
-| supply to differential output, worst from 1 kHz to 100 MHz | tia_pair extracted; postamp, offset_loop, bias schematic | at most -20 | -33.481 | dB | slow_hot | -48.794 | -33.481 | met on the schematic |
-| supply to differential output, every mismatch sample | tia_pair extracted; postamp, offset_loop, bias schematic | at most -20 | -44.445 | dB | tt sample 30 | -50.482 | -44.445 | met on the schematic |
-| supply to differential output, stretch | tia_pair extracted; postamp, offset_loop, bias schematic | at most -30 | -33.481 | dB | slow_hot | -48.794 | -33.481 | met on the schematic (stretch) |
-| untrimmed differential output offset from the operating point | tia_pair extracted; postamp, offset_loop, bias schematic | at most 5 | 3.5873 | mV | tt sample 27 | 0.0079047 | 3.5873 | met on the schematic |
-| input-referred noise current, output noise to 500 MHz over midband transimpedance | tia_pair extracted; postamp, offset_loop, bias schematic | at most 200 | 123.37 | nA | tt | 123.37 | 123.37 | met on the schematic |
-| input-referred noise current, stretch | tia_pair extracted; postamp, offset_loop, bias schematic | at most 150 | 123.37 | nA | tt | 123.37 | 123.37 | met on the schematic (stretch) |
-| supply power from a transient | tia_pair extracted; postamp, offset_loop, bias schematic | at most 9 | 5.9749 | mW | tt | 5.9749 | 5.9749 | met on the schematic |
-| eye opening about 0 V, share of Ipp x 1995 Ohm, worst of 10 and 50 uA patterns | tia_pair extracted; postamp, offset_loop, bias schematic | at least 70 | 355.41 | % | tt | 355.41 | 372.23 | met on the schematic |
-| eye opening about 0 V, share of Ipp x 1995 Ohm, worst of 10 and 50 uA patterns | tia_pair extracted; postamp, offset_loop, bias schematic | at least 70 | 276.21 | % | fast_cold | 276.21 | 448.46 | met on the schematic |
-| bias reference current after fast and slow supply ramps | tia_pair extracted; postamp, offset_loop, bias schematic | at least 10, at most 40 | 14.757 | uA | slow_cold | 14.757 | 26.474 | met on the schematic |
-| model bandwidth against the transistors at the same corner | model | at most 10 | 2.545 | % | slow_hot | 0.50767 | 2.545 | met on the schematic |
-| long PRBS7 eye from the model, recorded | model | no limit | 326.51 | % | tt | 247.47 | 419.08 | measured on the schematic (stretch) |
-| offset-loop settling after power-up with data, from the model, recorded | model | no limit | 19.803 | us | tt | 12.249 | 30.215 | measured on the schematic (stretch) |
-| OUTP - OUTN against the chip's ground moving against the board, 1 kHz to 100 MHz, dark and at 25 uA average | tia_pair extracted; postamp, offset_loop, bias schematic | at most -20 | -13.005 | dB | slow_hot | -57.461 | -13.005 | missed on the schematic |
-| -3 dB bandwidth with the core extracted, before the integrator's pad on IN | tia_pair extracted; postamp, offset_loop, bias schematic | at least 420 | 567.09 | MHz | slow_hot | 567.09 | 810.46 | met on the schematic |
-| -3 dB bandwidth with all 31 trim units on the main (31) or the dummy (-31) input | tia_pair extracted; postamp, offset_loop, bias schematic | at least 420 | 485.21 | MHz | slow_hot code=31 | 485.21 | 811.75 | met on the schematic |
-| input-referred noise current with all 31 trim units on either input (the plan's budget) | tia_pair extracted; postamp, offset_loop, bias schematic | at most 130 | 124.34 | nA | tt code=31 | 124.33 | 124.34 | met on the schematic |
-| trimmed: OUTP - OUTN against the chip's ground moving, 1 kHz to 100 MHz | tia_pair extracted; postamp, offset_loop, bias schematic | at most -30 | -39.741 | dB | slow_hot cpd=255f | -58.008 | -39.741 | met on the schematic |
-| trimmed: OUTP - OUTN against the chip's ground moving, 100 MHz to 1 GHz | tia_pair extracted; postamp, offset_loop, bias schematic | at most -20 | -16.86 | dB | slow_cold cpd=255f | -32.319 | -16.86 | missed on the schematic |
-| trimmed: supply to OUTP - OUTN, 1 kHz to 100 MHz | tia_pair extracted; postamp, offset_loop, bias schematic | at most -40 | -43.522 | dB | slow_cold cpd=255f | -49.904 | -43.522 | met on the schematic |
-| trimmed: supply to OUTP - OUTN, 100 MHz to 1 GHz | tia_pair extracted; postamp, offset_loop, bias schematic | at most -30 | -33.045 | dB | slow_cold cpd=255f | -48.103 | -33.045 | met on the schematic |
-| trimmed: supply to OUTP - OUTN, 1 kHz to 100 MHz, every mismatch sample, each trimmed afresh | tia_pair extracted; postamp, offset_loop, bias schematic | at most -40 | -44.141 | dB | tt cpd=255f sample 30 | -50.911 | -44.141 | met on the schematic |
-| steps between the code found and the nearer end of the range | tia_pair extracted; postamp, offset_loop, bias schematic | at least 1 | 5 | steps | fast_cold cpd=345f | 5 | 31 | met on the schematic |
-| supply current with PD high, from a transient | tia_pair extracted; postamp, offset_loop, bias schematic | at most 1000 | 1.0826 | nA | tt | 1.0826 | 1.0826 | met on the schematic |
-| supply current with PD high, from a transient, every corner | tia_pair extracted; postamp, offset_loop, bias schematic | at most 10000 | 4.6734 | nA | fast_hot | 0.85954 | 4.6734 | met on the schematic |
-| time after PD falls until IBIAS stays within 10 % of its settled value | tia_pair extracted; postamp, offset_loop, bias schematic | at most 10 | 4.8881 | us | slow_cold | 2.9777 | 4.8881 | met on the schematic |
-| phase margin of the OTA's follower loop, broken at gatep by double injection | tia_pair extracted; postamp, offset_loop, bias schematic | at least 50 | 54.445 | deg | fast_cold | 54.445 | 63.8 | met on the schematic |
-| phase margin of the bias core's loop, broken at pgate by double injection | tia_pair extracted; postamp, offset_loop, bias schematic | at least 50 | 103.13 | deg | fast_cold | 103.13 | 106.64 | met on the schematic |
-| differential output offset from the operating point at 39 uA average, every corner | tia_pair extracted; postamp, offset_loop, bias schematic | at most 5 | 0.8948 | mV | slow_cold | 0.24159 | 0.8948 | met on the schematic |
-| offset-loop unity-gain frequency of the model, fitted from the blocks at the corner | model | at least 5, at most 100 | 32.319 | kHz | slow_hot | 32.319 | 69.596 | met on the schematic |
-| offset-loop settling with data after PD falls, from the model started at the powered-down Cint voltage, recorded | model | no limit | 19.803 | us | tt | 12.249 | 30.215 | measured on the schematic (stretch) |
+| differential transimpedance at 10 MHz | tia_pair, postamp, offset_loop, bias extracted | at least 66 | 75.253 | dBOhm | fast_hot | 75.253 | 78.913 | met |
+| -3 dB bandwidth of the differential transimpedance | tia_pair, postamp, offset_loop, bias extracted | at least 350 | 550.69 | MHz | slow_hot | 550.69 | 786.69 | met |
+| TIA loop phase margin, main and dummy | tia_pair, postamp, offset_loop, bias extracted | at least 50 | 82.425 | deg | slow_cold | 82.425 | 91.836 | met |
+| offset-cancellation loop phase margin | tia_pair, postamp, offset_loop, bias extracted | at least 60 | 75.373 | deg | slow_cold | 75.373 | 77.918 | met |
+| supply to differential output, worst from 1 kHz to 100 MHz | tia_pair, postamp, offset_loop, bias extracted | at most -20 | -33.602 | dB | slow_hot | -47.451 | -33.602 | met |
+| supply to differential output, every mismatch sample | tia_pair, postamp, offset_loop, bias extracted | at most -20 | -41.899 | dB | tt sample 2 | -50.076 | -41.899 | met |
+| supply to differential output, stretch | tia_pair, postamp, offset_loop, bias extracted | at most -30 | -33.602 | dB | slow_hot | -47.451 | -33.602 | met (stretch) |
+| untrimmed differential output offset from the operating point | tia_pair, postamp, offset_loop, bias extracted | at most 5 | 2.819 | mV | tt sample 15 | 0.027299 | 2.819 | met |
+| input-referred noise current, output noise to 500 MHz over midband transimpedance | tia_pair, postamp, offset_loop, bias extracted | at most 200 | 123.04 | nA | tt | 123.04 | 123.04 | met |
+| input-referred noise current, stretch | tia_pair, postamp, offset_loop, bias extracted | at most 150 | 123.04 | nA | tt | 123.04 | 123.04 | met (stretch) |
+| supply power from a transient | tia_pair, postamp, offset_loop, bias extracted | at most 9 | 5.9749 | mW | tt | 5.9749 | 5.9749 | met |
+| eye opening about 0 V, share of Ipp x 1995 Ohm, worst of 10 and 50 uA patterns | tia_pair, postamp, offset_loop, bias extracted | at least 70 | 353.51 | % | tt | 353.51 | 370.35 | met |
+| eye opening about 0 V, share of Ipp x 1995 Ohm, worst of 10 and 50 uA patterns | tia_pair, postamp, offset_loop, bias extracted | at least 70 | 279.51 | % | fast_cold | 279.51 | 439.29 | met |
+| bias reference current after fast and slow supply ramps | tia_pair, postamp, offset_loop, bias extracted | at least 10, at most 40 | 14.665 | uA | slow_cold | 14.665 | 26.579 | met |
+| model bandwidth against the transistors at the same corner | model | at most 10 | 1.0567 | % | slow_hot | 0.091857 | 1.0567 | met |
+| long PRBS7 eye from the model, recorded | model | no limit | 325.27 | % | tt | 249.62 | 409.98 | measured (stretch) |
+| offset-loop settling after power-up with data, from the model, recorded | model | no limit | 19.803 | us | tt | 11.841 | 30.623 | measured (stretch) |
+| OUTP - OUTN against the chip's ground moving against the board, 1 kHz to 100 MHz, dark and at 25 uA average | tia_pair, postamp, offset_loop, bias extracted | at most -20 | -13.183 | dB | slow_hot | -57.841 | -13.183 | missed |
+| -3 dB bandwidth with the core extracted, before the integrator's pad on IN | tia_pair, postamp, offset_loop, bias extracted | at least 420 | 550.69 | MHz | slow_hot | 550.69 | 786.69 | met |
+| -3 dB bandwidth with all 31 trim units on the main (31) or the dummy (-31) input | tia_pair, postamp, offset_loop, bias extracted | at least 420 | 474.09 | MHz | slow_hot code=31 | 474.09 | 787.49 | met |
+| input-referred noise current with all 31 trim units on either input (the plan's budget) | tia_pair, postamp, offset_loop, bias extracted | at most 130 | 124.01 | nA | tt code=31 | 124 | 124.01 | met |
+| trimmed: OUTP - OUTN against the chip's ground moving, 1 kHz to 100 MHz | tia_pair, postamp, offset_loop, bias extracted | at most -30 | -39.653 | dB | slow_hot cpd=255f | -58.457 | -39.653 | met |
+| trimmed: OUTP - OUTN against the chip's ground moving, 100 MHz to 1 GHz | tia_pair, postamp, offset_loop, bias extracted | at most -20 | -16.294 | dB | slow_cold cpd=255f | -30.685 | -16.294 | missed |
+| trimmed: supply to OUTP - OUTN, 1 kHz to 100 MHz | tia_pair, postamp, offset_loop, bias extracted | at most -40 | -41.306 | dB | slow_cold cpd=255f | -48.655 | -41.306 | met |
+| trimmed: supply to OUTP - OUTN, 100 MHz to 1 GHz | tia_pair, postamp, offset_loop, bias extracted | at most -30 | -32.633 | dB | slow_cold cpd=255f | -44.945 | -32.633 | met |
+| trimmed: supply to OUTP - OUTN, 1 kHz to 100 MHz, every mismatch sample, each trimmed afresh | tia_pair, postamp, offset_loop, bias extracted | at most -40 | -41.712 | dB | tt cpd=255f sample 2 | -50.735 | -41.712 | met |
+| steps between the code found and the nearer end of the range | tia_pair, postamp, offset_loop, bias extracted | at least 1 | 5 | steps | fast_cold cpd=345f | 5 | 31 | met |
+| supply current with PD high, from a transient | tia_pair, postamp, offset_loop, bias extracted | at most 1000 | 1.3487 | nA | tt | 1.3487 | 1.3487 | met |
+| supply current with PD high, from a transient, every corner | tia_pair, postamp, offset_loop, bias extracted | at most 10000 | 5.1832 | nA | fast_hot | 1.0899 | 5.1832 | met |
+| time after PD falls until IBIAS stays within 10 % of its settled value | tia_pair, postamp, offset_loop, bias extracted | at most 10 | 5.0691 | us | slow_cold | 3.0745 | 5.0691 | met |
+| phase margin of the OTA's follower loop, broken at gatep by double injection | tia_pair, postamp, offset_loop, bias extracted | at least 50 | 55.208 | deg | fast_cold | 55.208 | 64.199 | met |
+| phase margin of the bias core's loop, broken at pgate by double injection | tia_pair, postamp, offset_loop, bias extracted | at least 50 | 103.81 | deg | fast_cold | 103.81 | 107.51 | met |
+| differential output offset from the operating point at 39 uA average, every corner | tia_pair, postamp, offset_loop, bias extracted | at most 5 | 0.9107 | mV | slow_cold | 0.23988 | 0.9107 | met |
+| offset-loop unity-gain frequency of the model, fitted from the blocks at the corner | model | at least 5, at most 100 | 31.528 | kHz | slow_hot | 31.528 | 70.129 | met |
+| offset-loop settling with data after PD falls, from the model started at the powered-down Cint voltage, recorded | model | no limit | 19.803 | us | tt | 11.841 | 30.623 | measured (stretch) |
 <!-- results: end -->
 
 The drawn core's own sign-off (`signoff/tia_pair.toml`), on its block bench with an ideal 20 uA bias:
 
 <!-- results tia_pair: begin -->
-Written by `python3 scripts/readme_table.py` from the spec/table.md of `signoff run signoff/tia_pair.toml, in .ci/run on a clean clone of b4fa36e`.
+Written by `python3 scripts/readme_table.py` from the spec/table.md of `signoff run signoff/tia_pair.toml, in .ci/run on a clean clone of 02560fe`.
 
 | Row | Source | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|---|
-| main minus dummy output against VDD, equal MIMs on both inputs, 1 kHz to 1 GHz, extracted core | tia_pair extracted | at most -50 | -54.336 | dB | slow_cold | -58.282 | -54.336 | met |
+| main minus dummy output against VDD, equal MIMs on both inputs, 1 kHz to 1 GHz, extracted core | tia_pair extracted | at most -50 | -54.325 | dB | slow_cold | -58.29 | -54.325 | met |
 | capacitance added by all 31 units on the smaller side, extracted core | tia_pair extracted | at least 90 | 95.396 | fF | fast_hot | 95.396 | 159.7 | met |
 | capacitance added by one unit on either input, extracted core | tia_pair extracted | at most 6 | 5.6433 | fF | slow_cold | 3.418 | 5.6433 | met |
-| main TIA loop phase margin, extracted core | tia_pair extracted | at least 50 | 80.937 | deg | slow_cold | 80.937 | 91.363 | met |
-| dummy TIA loop phase margin, extracted core | tia_pair extracted | at least 50 | 80.93 | deg | slow_cold | 80.93 | 91.357 | met |
+| main TIA loop phase margin, extracted core | tia_pair extracted | at least 50 | 80.933 | deg | slow_cold | 80.933 | 91.355 | met |
+| dummy TIA loop phase margin, extracted core | tia_pair extracted | at least 50 | 80.926 | deg | slow_cold | 80.926 | 91.349 | met |
 | distance between the centroids of the main and dummy M1 fingers | tia_pair extracted | at most 0.1 | 0 | um | tt | 0 | 0 | met |
 | distance between the centroids of the main and dummy RD stripes | tia_pair extracted | at most 0.1 | 0 | um | tt | 0 | 0 | met |
 | distance between the centroids of the main and dummy RF stripes | tia_pair extracted | at most 0.1 | 0 | um | tt | 0 | 0 | met |
@@ -111,17 +111,59 @@ The post-amplifier's own sign-off (`signoff/postamp.toml`), extracted with wire 
 its offset row reads the drawn source and tail wiring:
 
 <!-- results postamp: begin -->
+Written by `python3 scripts/readme_table.py` from the spec/table.md of `signoff run signoff/postamp.toml, in .ci/run on a clean clone of 02560fe`.
+
+| Row | Source | Limit | Worst | Unit | Where | Least | Greatest | Status |
+|---|---|---|---|---|---|---|---|---|
+| differential gain at 1 MHz, loaded by the next stage, extracted block | postamp extracted | at least 1.5 | 2.6318 | V/V | fast_hot | 2.6318 | 4.205 | met |
+| differential -3 dB bandwidth, loaded by the next stage, extracted block | postamp extracted | at least 1 | 1.0429 | GHz | slow_cold | 1.0429 | 1.552 | met |
+| input-referred offset of one half against its mirror image, both inputs at one level, extracted block | postamp extracted | at most 0.2 | 0.094528 | mV | fast_hot | 0.086822 | 0.094528 | met |
 <!-- results postamp: end -->
 
 The offset loop's own sign-off (`signoff/offset_loop.toml`), on its block bench with a stand-in front end
 of gain 0.75 and a fixed 20 uA reference:
 
 <!-- results offset_loop: begin -->
+Written by `python3 scripts/readme_table.py` from the spec/table.md of `signoff run signoff/offset_loop.toml, in .ci/run on a clean clone of 02560fe`.
+
+| Row | Source | Limit | Worst | Unit | Where | Least | Greatest | Status |
+|---|---|---|---|---|---|---|---|---|
+| OTA differential transconductance, output held at vref, extracted block | offset_loop extracted | at least 2, at most 4 | 2.524 | uS | tt | 2.524 | 2.524 | met |
+| OTA DC gain, gm over output conductance, extracted block | offset_loop extracted | at least 55 | 65.314 | dB | tt | 65.314 | 65.314 | met |
+| OTA DC gain, gm over output conductance, extracted block | offset_loop extracted | at least 50 | 64.899 | dB | slow_cold | 64.899 | 65.611 | met |
+| offset-loop DC gain with the stand-in front end, extracted block | offset_loop extracted | at least 52 | 62.819 | dB | tt | 62.819 | 62.819 | met |
+| offset-loop DC gain with the stand-in front end, extracted block | offset_loop extracted | at least 46 | 62.405 | dB | slow_cold | 62.405 | 63.116 | met |
+| offset-loop unity-gain frequency with the stand-in front end, extracted block | offset_loop extracted | at least 20, at most 50 | 23.292 | kHz | tt | 23.292 | 23.292 | met |
+| offset-loop unity-gain frequency with the stand-in front end, extracted block | offset_loop extracted | at least 5, at most 100 | 22.654 | kHz | fast_hot | 22.654 | 26.056 | met |
+| offset-loop phase margin by double injection with the stand-in front end, extracted block | offset_loop extracted | at least 75 | 82.782 | deg | tt | 82.782 | 82.782 | met |
+| offset-loop phase margin by double injection with the stand-in front end, extracted block | offset_loop extracted | at least 60 | 81.877 | deg | slow_cold | 81.877 | 83.366 | met |
+| senp - senn with the loop closed, magnitude, extracted block | offset_loop extracted | at most 5 | 0.23275 | mV | fast_hot | 0.18784 | 0.23275 | met |
+| OTA output above VSS with 0.2 V of differential input, open loop, extracted block | offset_loop extracted | at most 200 | 1.8862 | mV | fast_hot | 0.13457 | 1.8862 | met |
+| OTA output below VDD with 0.2 V of differential input, open loop, extracted block | offset_loop extracted | at most 200 | 1.271 | mV | fast_hot | 0.094295 | 1.271 | met |
+| peak-to-peak of loadp over 3 us of an idle transient, extracted block | offset_loop extracted | at most 1 | 2.8075e-08 | mV | tt | 1.6576e-08 | 2.8075e-08 | met |
+| OTA supply current from VDD, mean over an idle transient, extracted block | offset_loop extracted | at most 2 | 0.80082 | uA | tt | 0.80082 | 0.80082 | met |
+| supply current from VDD with PD high, 30 to 40 us after PD rises, extracted block | offset_loop extracted | at most 1000 | 0.94458 | nA | tt | 0.94458 | 0.94458 | met |
+| supply current from VDD with PD high, 30 to 40 us after PD rises, extracted block | offset_loop extracted | at most 10000 | 0.94458 | nA | tt | 0.83131 | 0.94458 | met |
 <!-- results offset_loop: end -->
 
 The bias block's own sign-off (`signoff/bias.toml`):
 
 <!-- results bias: begin -->
+Written by `python3 scripts/readme_table.py` from the spec/table.md of `signoff run signoff/bias.toml, in .ci/run on a clean clone of 02560fe`.
+
+| Row | Source | Limit | Worst | Unit | Where | Least | Greatest | Status |
+|---|---|---|---|---|---|---|---|---|
+| IBIAS sunk into a diode-connected pfet, 0.1 ms after a 1 ms supply ramp | bias extracted | at least 14, at most 28 | 14.779 | uA | slow_cold | 14.779 | 26.782 | met |
+| IBIAS from 15 to 19.5 us after a 1 us supply ramp | bias extracted | at least 14, at most 28 | 14.783 | uA | slow_cold | 14.783 | 26.783 | met |
+| worst vref over VDD from 1 kHz to 100 MHz, 10 pF standing in for Cint | bias extracted | at most -40 | -62.463 | dB | tt | -62.463 | -62.463 | met |
+| worst vref over VDD from 1 kHz to 100 MHz, every corner | bias extracted | at most -35 | -61.663 | dB | fast_hot | -63.457 | -61.663 | met |
+| worst vbn over VDD from 1 kHz to 100 MHz, loaded by 60 unit fingers | bias extracted | at most -40 | -42.318 | dB | tt | -42.318 | -42.318 | met |
+| worst vbn over VDD from 1 kHz to 100 MHz, every corner | bias extracted | at most -35 | -41.168 | dB | fast_hot | -43.473 | -41.168 | met |
+| supply current with PD high, 30 to 40 us after PD rises, IBIAS load included | bias extracted | at most 1000 | 0.14177 | nA | tt | 0.14177 | 0.14177 | met |
+| supply current with PD high, 30 to 40 us after PD rises, every corner | bias extracted | at most 10000 | 0.31471 | nA | fast_hot | 0.11703 | 0.31471 | met |
+| vref with PD high, magnitude | bias extracted | at most 10 | 0.00049927 | mV | fast_hot | 5.1406e-05 | 0.00049927 | met |
+| vbn with PD high, magnitude | bias extracted | at most 10 | 0.00041407 | mV | fast_hot | 0.00029682 | 0.00041407 | met |
+| time after PD falls until IBIAS stays within 10 % of its value before PD rose | bias extracted | at most 10 | 5.0199 | us | slow_cold | 3.0622 | 5.0199 | met |
 <!-- results bias: end -->
 
 ### From schematic to extracted
@@ -129,8 +171,52 @@ The bias block's own sign-off (`signoff/bias.toml`):
 Each row's worst figure with postamp, offset_loop and bias as schematics with estimated wire loads
 (tia_pair already extracted), against the same row with all four blocks extracted and the strap loads of
 the floorplan. The margin change is the change of the distance between the worst figure and its limit.
+The offset and the mismatch rows move most, because the extracted blocks list every finger as its own
+device, each with its own mismatch draw, so the 30 seeds draw different offsets. The trimmed supply gain
+loses most of its margin at 25 uA near 360 kHz, where the drawn bias's vref carries 10 dB more ripple than
+its schematic (wiring from nodes that follow VDD onto vref_raw). The bandwidth falls 3 % with the
+post-amplifier's drawn input and output capacitance and the straps.
 
 <!-- extraction change: begin -->
+Written by `python3 -m gustia.extraction_change` from the spec/table.md of `signoff run signoff/gustia.toml`, in .ci/run on clean clones of a05a2e9 (postamp, offset_loop and bias as schematics) and 02560fe (all four extracted).
+
+| Row | Limit | Unit | Schematic (a05a2e9) | Extracted (02560fe) | Margin change |
+|---|---|---|---|---|---|
+| differential transimpedance at 10 MHz | at least 66 | dBOhm | 75.18 (fast_hot) | 75.25 (fast_hot) | +1 % |
+| -3 dB bandwidth of the differential transimpedance | at least 350 | MHz | 567.1 (slow_hot) | 550.7 (slow_hot) | -8 % |
+| TIA loop phase margin, main and dummy | at least 50 | deg | 83.17 (slow_cold) | 82.42 (slow_cold) | -2 % |
+| offset-cancellation loop phase margin | at least 60 | deg | 75.53 (slow_cold) | 75.37 (slow_cold) | -1 % |
+| supply to differential output, worst from 1 kHz to 100 MHz | at most -20 | dB | -33.48 (slow_hot) | -33.6 (slow_hot) | +1 % |
+| supply to differential output, every mismatch sample | at most -20 | dB | -44.45 (tt sample 30) | -41.9 (tt sample 2) | -10 % |
+| supply to differential output, stretch | at most -30 | dB | -33.48 (slow_hot) | -33.6 (slow_hot) | +3 % |
+| untrimmed differential output offset from the operating point | at most 5 | mV | 3.587 (tt sample 27) | 2.819 (tt sample 15) | +54 % |
+| input-referred noise current, output noise to 500 MHz over midband transimpedance | at most 200 | nA | 123.4 (tt) | 123 (tt) | +0 % |
+| input-referred noise current, stretch | at most 150 | nA | 123.4 (tt) | 123 (tt) | +1 % |
+| supply power from a transient | at most 9 | mW | 5.975 (tt) | 5.975 (tt) | +0 % |
+| eye opening about 0 V, share of Ipp x 1995 Ohm, worst of 10 and 50 uA patterns | at least 70 | % | 355.4 (tt) | 353.5 (tt) | -1 % |
+| eye opening about 0 V, share of Ipp x 1995 Ohm, worst of 10 and 50 uA patterns | at least 70 | % | 276.2 (fast_cold) | 279.5 (fast_cold) | +2 % |
+| bias reference current after fast and slow supply ramps | at least 10, at most 40 | uA | 14.76 (slow_cold) | 14.66 (slow_cold) | -2 % |
+| model bandwidth against the transistors at the same corner | at most 10 | % | 2.545 (slow_hot) | 1.057 (slow_hot) | +20 % |
+| long PRBS7 eye from the model, recorded | no limit | % | 326.5 (tt) | 325.3 (tt) | no limit |
+| offset-loop settling after power-up with data, from the model, recorded | no limit | us | 19.8 (tt) | 19.8 (tt) | no limit |
+| OUTP - OUTN against the chip's ground moving against the board, 1 kHz to 100 MHz, dark and at 25 uA average | at most -20 | dB | -13.01 (slow_hot) | -13.18 (slow_hot) | was missed |
+| -3 dB bandwidth with the core extracted, before the integrator's pad on IN | at least 420 | MHz | 567.1 (slow_hot) | 550.7 (slow_hot) | -11 % |
+| -3 dB bandwidth with all 31 trim units on the main (31) or the dummy (-31) input | at least 420 | MHz | 485.2 (slow_hot code=31) | 474.1 (slow_hot code=31) | -17 % |
+| input-referred noise current with all 31 trim units on either input (the plan's budget) | at most 130 | nA | 124.3 (tt code=31) | 124 (tt code=31) | +6 % |
+| trimmed: OUTP - OUTN against the chip's ground moving, 1 kHz to 100 MHz | at most -30 | dB | -39.74 (slow_hot cpd=255f) | -39.65 (slow_hot cpd=255f) | -1 % |
+| trimmed: OUTP - OUTN against the chip's ground moving, 100 MHz to 1 GHz | at most -20 | dB | -16.86 (slow_cold cpd=255f) | -16.29 (slow_cold cpd=255f) | was missed |
+| trimmed: supply to OUTP - OUTN, 1 kHz to 100 MHz | at most -40 | dB | -43.52 (slow_cold cpd=255f) | -41.31 (slow_cold cpd=255f) | -63 % |
+| trimmed: supply to OUTP - OUTN, 100 MHz to 1 GHz | at most -30 | dB | -33.05 (slow_cold cpd=255f) | -32.63 (slow_cold cpd=255f) | -14 % |
+| trimmed: supply to OUTP - OUTN, 1 kHz to 100 MHz, every mismatch sample, each trimmed afresh | at most -40 | dB | -44.14 (tt cpd=255f sample 30) | -41.71 (tt cpd=255f sample 2) | -59 % |
+| steps between the code found and the nearer end of the range | at least 1 | steps | 5 (fast_cold cpd=345f) | 5 (fast_cold cpd=345f) | +0 % |
+| supply current with PD high, from a transient | at most 1000 | nA | 1.083 (tt) | 1.349 (tt) | -0 % |
+| supply current with PD high, from a transient, every corner | at most 10000 | nA | 4.673 (fast_hot) | 5.183 (fast_hot) | -0 % |
+| time after PD falls until IBIAS stays within 10 % of its settled value | at most 10 | us | 4.888 (slow_cold) | 5.069 (slow_cold) | -4 % |
+| phase margin of the OTA's follower loop, broken at gatep by double injection | at least 50 | deg | 54.45 (fast_cold) | 55.21 (fast_cold) | +17 % |
+| phase margin of the bias core's loop, broken at pgate by double injection | at least 50 | deg | 103.1 (fast_cold) | 103.8 (fast_cold) | +1 % |
+| differential output offset from the operating point at 39 uA average, every corner | at most 5 | mV | 0.8948 (slow_cold) | 0.9107 (slow_cold) | -0 % |
+| offset-loop unity-gain frequency of the model, fitted from the blocks at the corner | at least 5, at most 100 | kHz | 32.32 (slow_hot) | 31.53 (slow_hot) | -3 % |
+| offset-loop settling with data after PD falls, from the model started at the powered-down Cint voltage, recorded | no limit | us | 19.8 (tt) | 19.8 (tt) | no limit |
 <!-- extraction change: end -->
 
 ### Unmet and stretch figures
@@ -138,17 +224,21 @@ the floorplan. The margin change is the change of the distance between the worst
 The figures below are from the sign-off run that the tables name.
 
 - **Ground gain at code 0 (the project's own row, out of reach).** With the chip's ground and VDD moving
-  together against the board and nothing trimmed, OUTP - OUTN follows the bounce at -13.0 dB at slow_hot
+  together against the board and nothing trimmed, OUTP - OUTN follows the bounce at -13.2 dB at slow_hot
   against -20 dB, because the dummy's MIM moves 13 % with the kit's capacitor corner while the photodiode
   does not. No fixed MIM can track it, so the row stands as out of reach with three recorded attempts
   (doc/attempts), and the trimmed rows hold the figure with the code that a bring-up finds.
-- **Trimmed ground gain from 100 MHz to 1 GHz (missed).** -16.9 dB at slow_cold with 0.255 pF, -17.1 dB at
-  fast_cold and -18.3 dB at fast_hot with 0.345 pF, and -19.7 dB at slow_cold with 0.3 pF, against -20 dB;
-  met at tt and slow_hot. The residue grows with the number of units switched in. Three attempts are
+- **Trimmed ground gain from 100 MHz to 1 GHz (missed).** -16.3 dB at slow_cold with 0.255 pF, -18.7 dB
+  there with 0.3 pF, -16.9 dB at fast_cold, -18.1 dB at fast_hot and -19.8 dB at tt with 0.345 pF, against
+  -20 dB; met at slow_hot. The residue grows with the number of units switched in. With postamp,
+  offset_loop and bias as schematics the worst was -16.9 dB, and tt met the row. Three attempts are
   recorded in doc/attempts and doc/design_notes.rst.
-- **Supply gain, stretch row (-30 dB).** Met at code 0: -33.5 dB at slow_hot, where the same MIM difference
-  sets it. Trimmed, the supply gain is -43.5 dB at worst to 100 MHz and -33.0 dB to 1 GHz.
+- **Supply gain, stretch row (-30 dB).** Met at code 0: -33.6 dB at slow_hot, where the same MIM difference
+  sets it. Trimmed, the supply gain is -41.3 dB at worst to 100 MHz (at 25 uA, near 360 kHz, where the
+  bias's vref ripple reaches the injection pair) and -32.6 dB to 1 GHz.
 - **Noise, stretch row (150 nA).** Met: 123 nA at tt, and 124 nA with all 31 units on either input.
+- **Margins against the schematic.** Every row that was met is met with the four blocks extracted, but
+  five margins fell by more than the plan's 10 % (see From schematic to extracted, and signoff/pending).
 - **Long eye and settling (recorded rows).** From the model: see the results table and the curves, and
   Power-down for the settling after PD falls.
 
@@ -229,7 +319,8 @@ ground gain from 100 MHz to 1 GHz at tt with 0.3 pF (-19.7 dB).
 
 Each block is drawn by its own script in `layout/` on the shared shapes of `layout/draw.py`, and passes its
 own DRC, LVS and extraction (`signoff run signoff/BLOCK.toml`). The pictures are written by
-`doc/layout_picture.py` and the floorplan by `doc/floorplan.py`.
+`doc/layout_picture.py` and the floorplan by `doc/floorplan.py`. The blocks' areas are signoff's
+CELL.area_um2 in the run on 02560fe, and the front end's is the bounding box of the floorplan.
 
 | Block | Size | Area |
 |---|---|---|
@@ -304,8 +395,8 @@ core extracted). The code is found once at bring-up (see Bring-up) and strapped 
 | slow_cold, slow_hot | 15 | 7 | -1 |
 | fast_cold, fast_hot | 2 | -10 | -26 |
 
-The codes are those that the trim bench found in the sign-off runs on clean clones of 4a25908 and b4fa36e (positive on
-IN, negative on the dummy's side), the same at both ends of PDREF's range.
+The codes are those that the trim bench found in the sign-off runs on clean clones of 4a25908, b4fa36e and 02560fe
+(positive on IN, negative on the dummy's side), the same at both ends of PDREF's range.
 
 ## Power-down
 
@@ -322,47 +413,50 @@ extracted):
 
 <!-- Written by `python3 -m gustia.crossings_table --markdown --row "powerdown_current:...:max" --row
 "ibias_wake:...:max"` from spec/values.csv of `signoff run signoff/gustia.toml`, in .ci/run on a clean clone
-of b4fa36e. -->
+of 02560fe. -->
 
 | Row | Limit | tt | slow_cold | slow_hot | fast_cold | fast_hot |
 |---|---|---|---|---|---|---|
-| powerdown_current, nA | at most 1000 at tt, 10000 at every corner | 1.08 | 0.948 | 1.96 | 0.86 | 4.67 |
-| ibias_wake, us | at most 10 | 3.82 | 4.89 | 4.51 | 3.19 | 2.98 |
+| powerdown_current, nA | at most 1000 at tt, 10000 at every corner | 1.35 | 1.2 | 2.32 | 1.09 | 5.18 |
+| ibias_wake, us | at most 10 | 3.94 | 5.07 | 4.72 | 3.33 | 3.07 |
 
 The rows run at code 0. With a trim code set, the trim decoder's gates leak as well: 316 nA at fast_hot with
 code +-31, from a copy of the bench with the code set (schematic, doc/design_notes.rst).
 
-With PD high, vctl - vref is 0.004 to 0.014 mV at the five corners. After PD falls the offset loop must charge
+With PD high, vctl - vref is 0.004 to 0.014 mV at the five corners (powerdown bench logs of the same run). After PD falls the offset loop must charge
 Cint from there to the injection that nulls the average photocurrent, so the output's return depends on the
 light. Time after PD falls until OUTP - OUTN stays within 5 mV, from the same run:
 
 | Average photocurrent | tt | slow_cold | slow_hot | fast_cold | fast_hot |
 |---|---|---|---|---|---|
-| dark | under 0.1 us | under 0.1 us | under 0.1 us | under 0.1 us | under 0.1 us |
-| 25.2 uA | 24.8 us | 31.2 us | 34.3 us | 17.6 us | 20.0 us |
-| 39 uA | 30.6 us | 45.2 us | 43.2 us | 21.1 us | 23.2 us |
+| dark | under 0.1 us | under 0.1 us | under 0.1 us | 10.0 us | under 0.1 us |
+| 25.2 uA | 25.0 us | 31.8 us | 34.8 us | 17.7 us | 20.0 us |
+| 39 uA | 30.9 us | 46.1 us | 43.7 us | 21.2 us | 23.3 us |
+
+Dark at fast_cold the output stays within 5 mV at once with the schematic blocks and takes 10.0 us with the
+extracted ones, where the offset that the loop must null is larger.
 
 With data, the real-number model starts from the Cint voltage of the powered-down operating point and gives
 the settling of the period average to within 1 mV with the 50 uA pattern (wake_settle_us): 19.8 us at tt and
-12.2 to 30.2 us over the corners, the same as from power-up, since the powered-down operating point leaves
-0.1 to 0.7 uV on Cint (pd_state_mv, model bench in the same run).
+11.8 to 30.6 us over the corners, the same as from power-up, since the powered-down operating point leaves
+0.1 to 0.8 uV on Cint (pd_state_mv, model bench in the same run).
 
 ## Loop stability
 
 Every feedback loop of the front end, broken by double injection at each corner: the TIA's shunt feedback
 (main and dummy, loop bench), the offset loop (loop bench), one of the OTA's follower loops with its load,
 broken at gatep, and the bias core's mirror and beta-multiplier loop, broken at pgate (inner_loops bench, on
-copies of the cells). Phase margin in degrees, the worst of main and dummy for the TIA:
+copies of the extracted cells). Phase margin in degrees, the worst of main and dummy for the TIA:
 
 <!-- Written by `python3 -m gustia.crossings_table --markdown --row "tia_phase_margin:...:min" ...` from
-spec/values.csv of `signoff run signoff/gustia.toml`, in .ci/run on a clean clone of b4fa36e. -->
+spec/values.csv of `signoff run signoff/gustia.toml`, in .ci/run on a clean clone of 02560fe. -->
 
 | Row | Limit | tt | slow_cold | slow_hot | fast_cold | fast_hot |
 |---|---|---|---|---|---|---|
-| tia_phase_margin | at least 50 | 86 | 83.2 | 84.3 | 88.7 | 92 |
-| offset_loop_phase_margin | at least 60 | 76.8 | 75.5 | 77.6 | 76.3 | 78.5 |
-| follower_phase_margin | at least 50 | 59.7 | 60.5 | 63.8 | 54.4 | 58 |
-| bias_loop_phase_margin | at least 50 | 106 | 105 | 107 | 103 | 105 |
+| tia_phase_margin | at least 50 | 85.3 | 82.4 | 83.6 | 88.1 | 91.4 |
+| offset_loop_phase_margin | at least 60 | 76.3 | 75.4 | 77.4 | 75.5 | 77.9 |
+| follower_phase_margin | at least 50 | 60.2 | 61.1 | 64.2 | 55.2 | 58.6 |
+| bias_loop_phase_margin | at least 50 | 107 | 106 | 108 | 104 | 106 |
 
 ## Design choices
 
