@@ -305,8 +305,13 @@ A strap below metal3's minimum area
    to the block's lower edge and carries its label there.
 
 Extracted vref ripple 10 dB above the schematic
-   vref_raw carries 81 fF of wiring on the drawn bias, 18 fF of it to vbn_raw, and the vref ripple rises
-   from -73 to -62 dB at tt (bias block bench). It stays more than 20 dB inside the -40 dB target.
+   On the drawn bias the vref ripple rises from -73 to -62 dB at 100 kHz at tt (bias block bench). It is
+   already higher on vref_raw, ahead of the 430 kOhm filter: 3.6 dB at 10 kHz and 7.8 dB at 100 kHz. vref_raw
+   carries 81 fF of wiring, but removing its capacitance to VDD, pcascode, pgate, vref_cas and vbn_raw from a
+   copy of the extracted netlist leaves the ripple unchanged, so the wiring is not the cause, and the cause is
+   not found. The block stays more than 20 dB inside the -40 dB target, but at 25 uA near 360 kHz the ripple
+   reaches the output through the injection pair and takes the trimmed supply gain from -43.5 to -41.3 dB
+   at slow_cold (signoff/pending, budget_extracted_margins).
 
 Bias wake-up timed against the wrong level
    The bias block bench timed IBIAS's wake-up against its own value at the end of the run, as the front

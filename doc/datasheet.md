@@ -174,7 +174,7 @@ the floorplan. The margin change is the change of the distance between the worst
 The offset and the mismatch rows move most, because the extracted blocks list every finger as its own
 device, each with its own mismatch draw, so the 30 seeds draw different offsets. The trimmed supply gain
 loses most of its margin at 25 uA near 360 kHz, where the drawn bias's vref carries 10 dB more ripple than
-its schematic (wiring from nodes that follow VDD onto vref_raw). The bandwidth falls 3 % with the
+its schematic; the cause is not yet found (doc/design_notes.rst). The bandwidth falls 3 % with the
 post-amplifier's drawn input and output capacitance and the straps.
 
 <!-- extraction change: begin -->
