@@ -311,7 +311,8 @@ Extracted vref ripple 10 dB above the schematic
    copy of the extracted netlist leaves the ripple unchanged, so the wiring is not the cause, and the cause is
    not found. The block stays more than 20 dB inside the -40 dB target, but at 25 uA near 360 kHz the ripple
    reaches the output through the injection pair and takes the trimmed supply gain from -43.5 to -41.3 dB
-   at slow_cold (signoff/pending, budget_extracted_margins).
+   at slow_cold (signoff/pending, budget_extracted_margins). With the bias alone from its schematic and the
+   other blocks extracted, the trim bench gives -42.9 dB there, so the drawn bias costs 1.6 of the 2.2 dB.
 
 Bias wake-up timed against the wrong level
    The bias block bench timed IBIAS's wake-up against its own value at the end of the run, as the front
