@@ -297,8 +297,8 @@ Bias block twice its planned area
    162 um. A MIM may not cover part of a device group (capm.10), so 30 um squares could not sit over the
    groups. The filter capacitors are now four plates, each over whole device groups, with the same
    capacitance on each net within 0.3 % at the capacitor corners, and the block is 129 by 104 um.
-   layout/bias.py checks capm.10 on its own shapes, because neither the kit's KLayout deck nor Magic's
-   rules check it.
+   layout/bias.py also asserts capm.10 on its own shapes while it draws, so that a plate moved over part of a
+   group fails at once rather than in DRC.
 
 A strap below metal3's minimum area
    IBIAS has a single rail, so its metal3 strap was 0.2 um2 (m3.6). Every port strap of the bias now runs
