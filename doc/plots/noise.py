@@ -21,6 +21,7 @@ GROUPS = (
     ("RD dummy", r"xdut\.xtia\.xrdn"),
     ("M1 main", r"xdut\.xtia\.xm1p"),
     ("M1 dummy", r"xdut\.xtia\.xm1n"),
+    ("PD headers", r"xdut\.xtia\.xh[pn]"),
     ("Injection pair", r"xdut\.xtia\.(xmip|xmin|xrsp|xrsn|xmt)"),
     ("Trim banks and filters", r"xdut\.xtia\.(xbank[pn]\..+|xd[pn]\d\..+|xsel\..+|xrf\d|xrl)"),
     ("Post-amplifier", r"xdut\.xpost\..+"),
