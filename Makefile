@@ -9,9 +9,9 @@ CONFIG := signoff/gustia.toml
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 CORNER ?= tt
 
-.PHONY: all layout model plots pad-trim check test signoff readme eye blocks bench mismatch opcheck crossings clean
+.PHONY: all layout fingers model plots pad-trim check test signoff readme eye blocks bench mismatch opcheck crossings clean
 
-all: $(VENV)/ready build/prbs/prbs7.spice layout build/model/Vgustia_model
+all: $(VENV)/ready build/prbs/prbs7.spice layout fingers build/model/Vgustia_model
 
 $(VENV)/ready: requirements.txt
 	python3 -m venv $(VENV)
@@ -36,6 +36,14 @@ layout: $(BLOCKS:%=build/gds/%.gds)
 
 build/gds/%.gds: layout/%.py layout/draw.py | $(VENV)/ready
 	$(PYTHON) layout/$*.py
+
+# Magic's netlist of each drawn block with the fingers of each transistor merged into one
+# device, as signoff/gustia.toml simulates it (gustia/fingers.py says why)
+fingers: $(BLOCKS:%=build/fingers/%.spice)
+
+build/fingers/%.spice: build/gds/%.gds layout/extract.toml gustia/fingers.py | $(VENV)/ready
+	signoff extract layout/extract.toml $* --to build/extracted/$*
+	$(PYTHON) -m gustia.fingers build/extracted/$*/$*.spice --out $@
 
 doc/%_layout.png: build/gds/%.gds doc/layout_picture.py | $(VENV)/ready
 	$(PYTHON) doc/layout_picture.py $*

@@ -363,3 +363,19 @@ CI over its ten minutes
    iterations each by gmin stepping. Neither a fixed gmin ladder (twice as slow) nor nodesets on vbn, vref
    and vctl (no faster) helped. The block configurations now run side by side before the front end's, and
    ``.ci/run`` took 788 s on a clean clone of 02560fe, still over the plan's ten minutes (signoff/pending).
+
+Every finger its own device
+   The cause of the slow extracted runs is that Magic lists every finger as a device of its own: 532
+   fingers in the four blocks, with 3418 circuit equations in the trim deck. Nodesets on the bias core,
+   vbn, vref, vctl and the signal path, taken from the operating point at tt to six digits, let the
+   trim deck's direct Newton attempt converge in about 33 iterations at tt (7.9 against 14.3 s), but
+   rounded to 10 mV they did not, and at slow_hot 20 of the 32 operating points fell back to gmin
+   stepping, which made the run slower (16.2 against 13.4 s); they were dropped. With capacitance alone
+   the fingers of one transistor share their four nets, so ``gustia/fingers.py`` now writes each group
+   as one device with nf fingers, the summed width and the summed drain and source geometry, and
+   signoff/gustia.toml names these netlists as the cells' extraction (``make fingers``); the wiring
+   capacitances are Magic's, unchanged. The 532 fingers become 165 devices and 1173 equations, and one
+   trim deck at tt takes 4.4 s instead of 14.3 s with its figures within 0.01 dB; the ac bench at tt gives
+   654.18 against 654.06 MHz (signoff sim of each bench at tt, by hand). The kit's mismatch is drawn per
+   device with its sigma over the square root of the total W times L, so a merged device has the spread
+   of its fingers together, as the schematic's device does.

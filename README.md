@@ -68,7 +68,10 @@ dummy centroids within 0.1 um.
 | bias | 129.0 x 103.8 um | XM1 in the middle of a 3 x 3 array with the eight units of XM2; the two mirror rows interleaved and symmetric; R1 between end dummies; the filter MIMs as four plates, each over whole device groups |
 
 Every row of the front end is simulated with the four blocks as extracted from their layouts (capacitance
-only). `cells/frontend.spice` adds the loads of the straps between the blocks, estimated by
+only). Magic lists each finger of a transistor as a device of its own; `make fingers` writes Magic's netlists
+(`signoff extract layout/extract.toml`) with the fingers of each transistor merged into one device by
+`gustia/fingers.py`, which keeps every wiring capacitance, and signoff/gustia.toml names these as the cells'
+extraction. The block configurations sign off on Magic's netlists as they are. `cells/frontend.spice` adds the loads of the straps between the blocks, estimated by
 `doc/floorplan.py` from the blocks placed to scale beside the IN and PDREF pads (209 x 205 um in all).
 
 ![tia_pair layout](doc/tia_pair_layout.png)
