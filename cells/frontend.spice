@@ -19,8 +19,8 @@ Cw_in IN VSS 3.7f $ 44 um of metal2, inp to fbp
 Cw_dummy dummy VSS 3.7f $ 44 um of metal2, inn to fbn
 Cw_tiap tiap VSS 2.1f $ 25 um of metal2 to the post-amplifier
 Cw_tian tian VSS 2.1f $ 25 um of metal2 to the post-amplifier
-Cw_outp OUTP VSS 4.2f $ 49 um of metal2 to the offset loop
-Cw_outn OUTN VSS 4.2f $ 49 um of metal2 to the offset loop
+Cw_outp OUTP VSS 4.2f $ 50 um of metal2 to the offset loop
+Cw_outn OUTN VSS 4.2f $ 50 um of metal2 to the offset loop
 Cw_vctl vctl VSS 15.3f $ 181 um of metal2 from the offset loop to the injection pair
 Cw_vref vref VSS 27.5f $ 292 um of metal3 from the bias to the offset loop and the injection pair
 Cw_vbn vbn VSS 29.7f $ 315 um of metal3 from the bias to the three other blocks

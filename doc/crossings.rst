@@ -104,14 +104,15 @@ Results
 Every figure below is from one run of ``signoff run benches/crossings.toml -j 2``, which ends in SIGNOFF
 FAIL with 27 of 29 rows met: the TIA pair's bandwidth budget at ff_high_rc_hot and the trimmed ground gain
 from 100 MHz to 1 GHz (see below) are missed. The cells are simulated from their schematics with junction areas. The
-post-amplifier's input pair is W = 96 um (nf = 16), and tia_pair has no estimated wire loads, because its
+post-amplifier's input pair was W = 96 um (nf = 16) in this run, and tia_pair has no estimated wire loads, because its
 core is drawn and extracted in the main configuration. The other cells keep their estimated wire loads. A
 figure with no limit is printed by the same bench and judged by no row.
 
 The whole run was not repeated after the blocks were drawn. One bench was: ``signoff sim
 benches/crossings.toml headroom --corner ss_low_rc_hot`` on the cells of a0f740a gives the post-amplifier's
-tail 49.2 mV over V_DSAT on a '1' bit, against 52 mV below and the 50 mV budget, so that crossing now
-misses (signoff/pending, budget_postamp_tail_headroom).
+tail 49.2 mV over V_DSAT on a '1' bit, against 52 mV below and the 50 mV budget, so that crossing
+missed. The pair is now W = 100 um (nf = 16) and the loads 7.3 um long, and the same bench on those cells
+gives 51.9 mV (doc/design_notes.rst, Tail squeezed again).
 
 TIA pair
 ~~~~~~~~

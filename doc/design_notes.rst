@@ -111,6 +111,18 @@ Tail squeezed at ss and 85 C
    The post-amplifier's gain rose from 3.1 to 3.5 at tt and the front end's bandwidth at slow_hot fell
    from 799 to 694 MHz (ac bench, schematic tia_pair without wire loads).
 
+Tail squeezed again
+   With all four blocks drawn the crossing ss_low_rc_hot left the tail 49.2 mV over V_DSAT on a '1' bit,
+   against the 50 mV budget (headroom bench on the schematics of a0f740a), because the bias unit carries
+   1.26 mA of tail current there. Three attempts, each timed by ``signoff sim benches/crossings.toml
+   headroom --corner ss_low_rc_hot`` and the post-amplifier's block bench at tt, slow_cold and fast_hot
+   on its drawn and extracted layout: (1) the pair at W = 104 um (6.5 um fingers) gave 54.0 mV, but the
+   block's bandwidth fell from 1.043 to 0.961 GHz at slow_cold, under its 1 GHz row, because the next
+   stage's pair loads the output too; (2) W = 100 um gave 51.7 mV and 1.0005 GHz, met by half a megahertz;
+   (3) W = 100 um with the load stripes 7.3 um long instead of 7.5 um (RL 487 Ohm) gives 51.9 mV and
+   1.024 GHz, with the gain at fast_hot 2.57 against 2.63 and the front end's bandwidth at slow_hot
+   550.1 against 550.7 MHz (ac bench, four blocks extracted). The third is kept.
+
 Benches and measurements
 ------------------------
 

@@ -12,7 +12,7 @@ pen = draw.Pen(top)
 
 
 # Pair rails (metal2, y spans)
-PAIR_W, PAIR_L, PAIR_SD = 6.0, 0.15, 0.28
+PAIR_W, PAIR_L, PAIR_SD = 6.25, 0.15, 0.28
 PAIR_Y = 0.0
 RAIL_OUTN = (PAIR_W + 0.90, PAIR_W + 1.55)
 RAIL_OUTP = (PAIR_W + 2.35, PAIR_W + 3.00)
@@ -22,7 +22,7 @@ RAIL_INN = (-3.55, -2.90)
 
 
 # Pair row: XM1 (A: gate inp, drain outn) and XM2 (B: gate inn, drain outp)
-# in pairs of 6 um fingers around their drains, with a dummy pair at each end
+# in pairs of 6.25 um fingers around their drains, with a dummy pair at each end
 # (D) shorted on tail. The order is its own mirror image, so both halves
 # share the row's centre, and the A and B pairs on each side of it have equal
 # sums of their distances and of their squared distances from the centre: the
@@ -138,13 +138,14 @@ print(f"postamp: tail, 2 rows of {TAIL_GATES} gates of {TAIL_W} um")
 
 
 # Load array: RL as four parallel stripes a side (4 x 1.43 = 5.72 um at
-# L = 7.5 um), in common centroid between shorted dummies; bottom heads on
+# L = 7.3 um), in common centroid between shorted dummies; bottom heads on
 # outn and outp, top heads on VDD.
+RL_L = 7.3
 ARRAY = ["d", "RLn", "RLp", "RLp", "RLn", "RLn", "RLp", "RLp", "RLn", "d"]
-SIZES = {"RL": (1.43, 7.5), "d": (1.41, 7.5)}
+SIZES = {"RL": (1.43, RL_L), "d": (1.41, RL_L)}
 ARRAY_PITCH = 2.0
 ARRAY_Y = PAIR_Y + PAIR_W + 5.4
-RAIL_VDD = (ARRAY_Y + 7.6, ARRAY_Y + 9.45)
+RAIL_VDD = (ARRAY_Y + RL_L + 0.1, ARRAY_Y + RL_L + 1.95)
 
 array, ring_array = pen.resistor_row(ARRAY, SIZES, ARRAY_PITCH, ARRAY_Y)
 array_x = array[-1][1] + SIZES["d"][0] / 2

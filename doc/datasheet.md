@@ -32,7 +32,7 @@ stage.
 | Data | PRBS7 at 622.08 Mb/s, 10 to 50 uA peak to peak | edges of 150 ps in the benches |
 | Average photocurrent | up to 39 uA | the offset bench at 39 uA leaves at most 0.9 mV of output offset at the five corners (output_offset_max_average, slow_cold); the injection pair steers 39 to 58 uA at +-0.3 V of vctl - vref over the locked and crossing corners (doc/crossings.rst) |
 | PD | low to run, high to power down | static; hold it low from power-up |
-| Output load | one post-amplifier input pair (nfet_01v8_lvt, W = 96 um) and its wiring | |
+| Output load | one post-amplifier input pair (nfet_01v8_lvt, W = 100 um) and its wiring | |
 | IBIAS load | a diode-connected pfet_01v8 to VDD | 14.7 to 26.6 uA over the corners |
 
 The locked corners are tt (1.8 V, 27 C), slow_cold and slow_hot (ss transistors, high resistors and
