@@ -325,6 +325,19 @@ Extracted vref ripple 10 dB above the schematic
    reaches the output through the injection pair and takes the trimmed supply gain from -43.5 to -41.3 dB
    at slow_cold (signoff/pending, budget_extracted_margins). With the bias alone from its schematic and the
    other blocks extracted, the trim bench gives -42.9 dB there, so the drawn bias costs 1.6 of the 2.2 dB.
+   The cause is now found, by running the bias block bench's deck at tt on copies of the extracted netlist
+   (the fingers merged) with groups of wiring capacitances removed. With no wiring capacitance at all vref
+   carries -72.9 dB at 100 kHz, as the schematic's -73.1 dB; no single capacitance and no single net's
+   capacitances bring it back (halving the list eight times left 0.5 dB at each step). Removing every
+   capacitance of pgate and pcascode, the gates of the core's PMOS mirror and of its cascodes, takes
+   vref_raw from -51.8 to -59.2 dB at 100 kHz (schematic -59.6 dB) and vref to -67.8 dB. These gates are
+   held by about 1/gm of the core's diode, so a wiring capacitance from them to VSS or to a quiet net
+   lets VDD move the mirrors' source-gate voltage and the copies carry that capacitive current into
+   vref_raw: pgate has 43 fF to VSS and about 80 fF to other nets, pcascode 39 fF to VSS and about 75 fF
+   to other nets. A capacitance from these gates to VDD does not help at 100 kHz, because 1/gm is far
+   below its impedance there. The mend is in the drawing: these two gate nets shielded by VDD metal, or
+   routed over the PMOS rows' n-well rather than over the substrate; it is not made yet. The remaining
+   5 dB on vref are spread over the filter's stripe nodes.
 
 Bias wake-up timed against the wrong level
    The bias block bench timed IBIAS's wake-up against its own value at the end of the run, as the front
