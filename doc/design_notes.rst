@@ -121,7 +121,11 @@ Tail squeezed again
    stage's pair loads the output too; (2) W = 100 um gave 51.7 mV and 1.0005 GHz, met by half a megahertz;
    (3) W = 100 um with the load stripes 7.3 um long instead of 7.5 um (RL 487 Ohm) gives 51.9 mV and
    1.024 GHz, with the gain at fast_hot 2.57 against 2.63 and the front end's bandwidth at slow_hot
-   550.1 against 550.7 MHz (ac bench, four blocks extracted). The third is kept.
+   550.1 against 550.7 MHz (ac bench, four blocks extracted). The third was kept, and the loads are now
+   7 um long (RL 467 Ohm) to win back bandwidth for the extracted front end: at slow_hot 556.8 MHz, and
+   479.0 MHz with all 31 trim units on IN, against 550.1 and 474.2 MHz at 7.3 um, with the transimpedance
+   0.26 dB lower (ac bench at slow_hot, four blocks extracted); the block keeps 1.061 GHz at slow_cold and a
+   gain of 2.50 at fast_hot (its own bench, tt, slow_cold and fast_hot).
 
 Benches and measurements
 ------------------------

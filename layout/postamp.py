@@ -138,9 +138,9 @@ print(f"postamp: tail, 2 rows of {TAIL_GATES} gates of {TAIL_W} um")
 
 
 # Load array: RL as four parallel stripes a side (4 x 1.43 = 5.72 um at
-# L = 7.3 um), in common centroid between shorted dummies; bottom heads on
+# L = 7 um), in common centroid between shorted dummies; bottom heads on
 # outn and outp, top heads on VDD.
-RL_L = 7.3
+RL_L = 7.0
 ARRAY = ["d", "RLn", "RLp", "RLp", "RLn", "RLn", "RLp", "RLp", "RLn", "d"]
 SIZES = {"RL": (1.43, RL_L), "d": (1.41, RL_L)}
 ARRAY_PITCH = 2.0
