@@ -340,8 +340,26 @@ Extracted vref ripple 10 dB above the schematic
    vref_raw: pgate has 43 fF to VSS and about 80 fF to other nets, pcascode 39 fF to VSS and about 75 fF
    to other nets. A capacitance from these gates to VDD does not help at 100 kHz, because 1/gm is far
    below its impedance there. The mend is in the drawing: these two gate nets shielded by VDD metal, or
-   routed over the PMOS rows' n-well rather than over the substrate; it is not made yet. The remaining
+   routed over the PMOS rows' n-well rather than over the substrate; see the next note. The remaining
    5 dB on vref are spread over the filter's stripe nodes.
+
+Mirror gates shielded by VDD
+   layout/bias.py now draws pgate and pcascode so that most of their wiring sees VDD. In the mirror each
+   gate rail is li over the n-well, under a VDD metal2 shield that reaches over the gate stubs to the row,
+   so that XC1's plate sees the shield rather than the gate. XM4c's drains land on the outer pgate rails,
+   which leaves room for a pcascode rail beside each row. The pcascode rails of the core, the small NMOS and
+   the resistor array are cut short, with XR2, XR6 and the start-up pair at the channel end, and in the
+   channel pgate and pcascode take the tracks either side of VDD, over an n-well tied through the small
+   PMOS. Their capacitance to VSS and quiet nets falls from 68 to 21 fF on pgate and from 105 to 60 fF on
+   pcascode. On the bias block bench at tt vref_raw goes from -51.8 to -54.9 dB at 100 kHz against the
+   schematic's -59.6 dB, and the worst vref ripple from -62.5 to -65.1 dB against -73.1 dB; every row of
+   the block's bench stays met at tt, slow_cold and fast_hot, and the block keeps its size. The rest lies
+   mostly inside the mirror, between the cascode gates and the copies' drain strips (pcascode to vbn_raw
+   10.6 fF, to ncascode 8.7 fF): moving every remaining capacitance of pcascode to VDD in a copy of the
+   extracted netlist gives only -58.0 dB, so routing alone can't reach the schematic's figure. In the
+   front end the trimmed supply gain at slow_cold with 0.255 pF goes from -41.56 to -41.96 dB (trim bench,
+   four blocks extracted); with the bias from its schematic it is -43.15 dB. The li rails put about
+   1.6 kOhm in series with pgate's gates, which carry no DC current.
 
 Bias wake-up timed against the wrong level
    The bias block bench timed IBIAS's wake-up against its own value at the end of the run, as the front

@@ -41,7 +41,7 @@ def strip_to_rail(cell_pen, xc, y0, width, rail):
         cell_pen.rect("li", xc - 0.085, yc - 0.165, xc + 0.085, yc + 0.165)
         cell_pen.rect("mcon", xc - 0.085, yc - 0.085, xc + 0.085, yc + 0.085)
         cell_pen.rect("m1", xc - 0.13, min(rail[0], yc - 0.145), xc + 0.13, max(rail[1], yc + 0.145))
-    cell_pen.via1_on_stripe(xc, rail)
+    land(cell_pen, xc, rail)
 
 
 # contact a gate on the side of its rail, with a metal1 stub to the rail
@@ -57,8 +57,16 @@ def gate_to_rail(cell_pen, xg, length, y0, width, rail):
     cell_pen.rect("mcon", xc - 0.085, edge + sign * 0.30, xc + 0.085, edge + sign * 0.47)
     far = rail[1] if sign > 0 else rail[0]
     cell_pen.rect("m1", xc - 0.13, edge + sign * 0.24, xc + 0.13, far)
-    cell_pen.via1_on_stripe(xc, rail)
+    land(cell_pen, xc, rail)
     return sign
+
+
+# land a metal1 stub on its rail, by via1 on metal2 or by mcon on a shielded li rail
+def land(cell_pen, xc, rail):
+    if len(rail) > 2:
+        cell_pen.cuts("mcon", xc - 0.085, rail[0] + 0.085, xc + 0.085, rail[1] - 0.085)
+    else:
+        cell_pen.via1_on_stripe(xc, rail)
 
 
 # one diffusion: strips and gates by net (a strip of None stays bare); returns its right edge
@@ -93,8 +101,8 @@ class Group:
         self.kind = kind
         self.rails = []
 
-    def add_rails(self, rails):
-        self.rails += [(net, y1, y2) for net, (y1, y2) in rails.items()]
+    def add_rails(self, rails, start=None, end=None):
+        self.rails += [(net, y1, y2, start, end) for net, (y1, y2) in rails.items()]
 
     # tap ring round an inner box, with the implants and the n-well
     def ring(self, x1, y1, x2, y2):
@@ -111,8 +119,8 @@ class Group:
     # rails across the ring, the tie net to the ring's metal1 sides; the body
     # is what a MIM over the group must cover
     def finish(self, ring, tie):
-        for net, ya, yb in self.rails:
-            self.pen.rect("m2", ring[0], ya, ring[2], yb)
+        for net, ya, yb, start, end in self.rails:
+            self.pen.rect("m2", ring[0] if start is None else start, ya, ring[2] if end is None else end, yb)
             if net == tie:
                 for xs in (ring[0], ring[2] - 0.29):
                     self.pen.rect("m1", xs, min(ya, ring[1]), xs + 0.29, max(yb, ring[3]))
@@ -144,7 +152,7 @@ def draw_core():
     for k, nets in enumerate(zones):
         zone_rails, y = zone(y, nets)
         rails.append(zone_rails)
-        group.add_rails(zone_rails)
+        group.add_rails({net: rail for net, rail in zone_rails.items() if net != "pcascode"})
         if k < 4:
             y += ROW_GAP
             rows_y.append(y)
@@ -170,6 +178,9 @@ def draw_core():
     for kind, gates in (("A", 2), ("B", 4), ("A", 2)):
         source, drain = ("lower_left", "ngate") if kind == "A" else ("lower_right", "pcascode")
         strips = [source if i % 2 == 0 else drain for i in range(gates + 1)]
+        if kind == "B":
+            # start pcascode's rail at XM2c, to keep it short
+            group.add_rails({"pcascode": above["pcascode"]}, start=x)
         x = segment(cell_pen, x, rows_y[3], FINGER_W, UNIT_L, strips, ["ncascode"] * gates, row_rails) + 1.0
     group.finish(group.ring(0, 0, CORE_X + width + 0.5, y + 0.4), "VSS")
     return group
@@ -178,8 +189,9 @@ def draw_core():
 # PMOS mirror: each unit stacks mirror and cascode in one diffusion (VDD,
 # pgate, mid, pcascode, drain, pcascode, mid, pgate, VDD). Units of every
 # branch are interleaved in two rows, each symmetric about the centre line.
-# Row B sits one strip pitch right of row A, so that no drain or pcascode
-# stub of one row meets a stub of the other on its way to the shared zone.
+# Row B sits one strip pitch right of row A, so that no drain stub of one
+# row meets a stub of the other on its way to the shared zone. Each row has
+# its own pcascode rail beside it in that zone.
 MIRROR_ROWS = ["ABCDCFCDCBA", "BACECCECAB"]
 MIRROR_DRAIN = {"A": "ncascode", "B": "pgate", "C": "vbn_raw", "D": "vref_raw", "E": "ibias_raw", "F": "sense"}
 MIRROR_MID = {"A": "left", "B": "right", "C": "vbn_cas", "D": "vref_cas", "E": "ibias_cas"}
@@ -200,6 +212,23 @@ def mirror_row(units):
     return strips + ["VDD"], gates + ["VDD"]
 
 
+# A mirror gate sits at about 1/gm of the core's diode, so its wiring must
+# see VDD rather than VSS or a quiet net, or VDD ripple reaches every copy.
+# Its rail is li over the n-well under a VDD metal2 shield, which reaches
+# over the stubs to the row and which the MIM's VSS plate then sees instead;
+# the net rises to metal2 at exit_x only.
+def shielded_rail(group, net, rail, exit_x, ring_x, row_edge):
+    cell_pen = group.pen
+    y1, y2 = rail
+    cell_pen.rect("li", 0.2, y1, exit_x + 0.17, y2)
+    cell_pen.rect("m2", ring_x, min(y1, row_edge), exit_x - 0.3, max(y2, row_edge))
+    cell_pen.cuts("via1", ring_x + 0.07, y1 + 0.085, ring_x + 0.22, y2 - 0.085)
+    cell_pen.rect("m1", exit_x - 0.13, y1, exit_x + 0.13, y2)
+    cell_pen.cuts("mcon", exit_x - 0.085, y1 + 0.085, exit_x + 0.085, y2 - 0.085)
+    cell_pen.via1_on_stripe(exit_x, rail)
+    group.add_rails({net: rail}, start=exit_x - 0.13)
+
+
 def draw_mirror():
     group = Group("bias_mirror", "p")
     mids = list(MIRROR_MID.values())
@@ -207,20 +236,38 @@ def draw_mirror():
     ring_low = y + 0.8
     row_a = ring_low + RING_GAP
     middle, y = zone(row_a + FINGER_W + ROW_GAP,
-                     ["pcascode", "ncascode", "pgate", "vbn_raw", "vref_raw", "ibias_raw", "sense"])
+                     ["pcascode_a", "ncascode", "vbn_raw", "vref_raw", "ibias_raw", "sense", "pcascode_b"])
     row_b = y + ROW_GAP
     ring_high = row_b + FINGER_W + RING_GAP
     outer_b, y = zone(ring_high + 0.8, ["pgate"] + mids + ["VDD"])
+    shielded = ("pcascode_a", "pcascode_b", "pgate")
     for rails in (outer_a, middle, outer_b):
-        group.add_rails(rails)
+        group.add_rails({net: rail for net, rail in rails.items() if net not in shielded})
 
     rows = [mirror_row(units) for units in MIRROR_ROWS]
     width_a = segment_width(len(rows[0][1]), MIRROR_L)
-    for (strips, gates), y0, outer in zip(rows, (row_a, row_b), (outer_a, outer_b)):
+    row_end = 0.5 + width_a
+    cascodes = ("pcascode_a", "pcascode_b")
+    for (strips, gates), y0, outer, cascode in zip(rows, (row_a, row_b), (outer_a, outer_b), cascodes):
         x0 = 0.5 + (width_a - segment_width(len(gates), MIRROR_L)) / 2
-        row_rails = dict(middle)
+        row_rails = {net: rail for net, rail in middle.items() if net not in shielded}
         row_rails.update(outer)
+        row_rails["pgate"] = outer["pgate"] + ("li",)
+        row_rails["pcascode"] = middle[cascode] + ("li",)
         segment(group.pen, x0, y0, FINGER_W, MIRROR_L, strips, gates, row_rails)
+
+    # place the outer exits just past row A's last VDD stub and the middle
+    # ones over the end dummies, where no stub of either row crosses
+    ring_x, ring_right = -0.29, width_a + 1.29
+    top_a, top_b = row_a + FINGER_W, row_b + FINGER_W
+    for net, rail, exit_x, row_edge in (("pgate", outer_a["pgate"], row_end + 0.225, row_a),
+                                        ("pgate", outer_b["pgate"], row_end + 0.225, top_b),
+                                        ("pcascode", middle["pcascode_a"], row_end - 1.7, top_a),
+                                        ("pcascode", middle["pcascode_b"], row_end - 1.7, row_b)):
+        shielded_rail(group, net, rail, exit_x, ring_x, row_edge)
+
+    # n-well under the outer zones too, so that their rails see VDD below
+    group.pen.rect("nwell", ring_x - 0.18, outer_a["VDD"][0], ring_right + 0.18, outer_b["VDD"][1])
     group.finish(group.ring(0, ring_low, width_a + 1.0, ring_high), "VDD")
     return group
 
@@ -250,13 +297,16 @@ def draw_small_nmos():
     group = Group("bias_small_nmos", "n")
     y0 = RING_GAP
     rails, y = zone(y0 + 0.42 + ROW_GAP,
-                    ["pd", "pcascode", "enable", "VSS", "ngate", "vbn", "vref", "sense", "ibias_gate"])
-    group.add_rails(rails)
+                    ["pcascode", "pd", "enable", "VSS", "ngate", "vbn", "vref", "sense", "ibias_gate"])
+    group.add_rails({net: rail for net, rail in rails.items() if net != "pcascode"})
     x = 0.5
-    for strips, gates, length in ((["enable", "VSS", "ngate"], ["pd", "pd"], 0.5),
+    for strips, gates, length in ((["sense", None, "VSS"], ["pcascode", "pcascode"], 8.0),
+                                  (["enable", "VSS", "ngate"], ["pd", "pd"], 0.5),
                                   (["vbn", "VSS", "vref"], ["pd", "pd"], 1.0),
-                                  (["sense", None, "VSS"], ["pcascode", "pcascode"], 8.0),
                                   (["VSS", "ibias_gate"], ["pd"], 1.0)):
+        if "pcascode" in gates:
+            # end pcascode's rail at the start-up pair, which sits on the channel side
+            group.add_rails({"pcascode": rails["pcascode"]}, end=x + segment_width(2, length) - length / 2)
         x = segment(group.pen, x, y0, 0.42, length, strips, gates, rails) + 1.0
     group.finish(group.ring(0, 0, x - 0.5, y + 0.4), "VSS")
     return group
@@ -280,9 +330,9 @@ def draw_small_pmos():
 # series by metal1 bars at alternate ends; XR1 between shorted dummies
 RES_GAP = 0.65
 RES_Y = 0.0
-RESISTORS = [("XR3", 0.35, 29.13, 9, "vbn_raw", "vbn"), ("XR4", 0.35, 29.8, 14, "vref_raw", "vref"),
-             ("XR5", 0.35, 29.13, 9, "ibias_raw", "ibias_gate"), ("XR6", 0.69, 28.43, 2, "ncascode", "ngate"),
-             ("XR2", 0.69, 20.43, 2, "pgate", "pcascode"), ("d", 1.41, 30.0, 1, None, None),
+RESISTORS = [("XR2", 0.69, 20.43, 2, "pgate", "pcascode"), ("XR6", 0.69, 28.43, 2, "ncascode", "ngate"),
+             ("XR3", 0.35, 29.13, 9, "vbn_raw", "vbn"), ("XR4", 0.35, 29.8, 14, "vref_raw", "vref"),
+             ("XR5", 0.35, 29.13, 9, "ibias_raw", "ibias_gate"), ("d", 1.41, 30.0, 1, None, None),
              ("XR1", 1.41, 30.0, 1, "degen", "VSS"), ("d", 1.41, 30.0, 1, None, None)]
 
 
@@ -304,11 +354,15 @@ def draw_resistors():
     ring = cell_pen.resistor_array_layers(0.0, RES_Y - 2.1, x2, top_y + 2.1)
 
     below, y = zone(ring[1] - 0.5 - 9 * RAIL_PITCH + (RAIL_PITCH - RAIL_W),
-                    ["vbn_raw", "vref_raw", "vref", "ibias_raw", "ncascode", "ngate", "pgate", "pcascode", "degen"])
+                    ["vbn_raw", "vref_raw", "vref", "ibias_raw", "ncascode", "ngate", "degen", "pgate", "pcascode"])
     above, _ = zone(ring[3] + 0.5, ["VSS", "vbn", "ibias_gate"])
     rails = dict(below)
     rails.update(above)
-    group.add_rails(rails)
+    # run pgate and pcascode only from XR2, at the channel end of the array
+    short = ("pgate", "pcascode")
+    group.add_rails({net: rail for net, rail in rails.items() if net not in short})
+    xr2_heads = next(heads for name, _, _, _, _, heads in placed if name == "XR2")
+    group.add_rails({net: rails[net] for net in short}, end=xr2_heads[-1][0] + 0.3)
 
     for name, width, count, first, last, heads in placed:
         if name == "d":
@@ -361,10 +415,12 @@ VREF_Y = 12.0
 STRAP_W, STRAP_PITCH = 0.4, 0.8
 
 # Straps across the channel from column 1. The nets of a tuple share a track,
-# one within the core's height and one within the mirror's.
-CHANNEL = [("lower_right", "left"), ("lower_left", "right"), ("vbn_cas",), ("vref_cas",), ("ibias_cas",),
-           ("VSS",), ("degen",), ("ncascode",), ("pcascode",), ("ngate",), ("sense",), ("vbn_raw",),
-           ("vref_raw",), ("ibias_raw",), ("pgate",), ("VDD",), ("pd",), ("enable",), ("ibias_gate",),
+# one within the core's height and one within the mirror's. pgate and
+# pcascode sit either side of VDD, and pgate's other neighbour is a mirror
+# mid, which follows VDD.
+CHANNEL = [("lower_right", "left"), ("lower_left", "right"), ("vbn_cas",), ("vref_cas",), ("VSS",),
+           ("degen",), ("ncascode",), ("ngate",), ("sense",), ("vbn_raw",), ("vref_raw",), ("ibias_raw",),
+           ("ibias_cas",), ("pgate",), ("VDD",), ("pcascode",), ("pd",), ("enable",), ("ibias_gate",),
            ("ibias",), ("vbn",), ("vref",)]
 COLUMN_1 = ("core", "mirror")
 
@@ -383,11 +439,22 @@ for name in ("small_nmos", "nmos", "resistors"):
 
 # place the groups and collect each rail's run into the channel
 runs = []  # net, y1, y2, x at the ring, x at the strap
+well = db.Region()
 for name, group in groups.items():
     dx, dy = (corner[name][k] - group.body[k] for k in (0, 1))
     top.insert(db.CellInstArray(group.cell.cell_index(), db.Trans(db.Vector(draw.nm(dx), draw.nm(dy)))))
     edge = group.ring[2] + dx if name in COLUMN_1 else group.ring[0] + dx
-    runs += [(net, ya + dy, yb + dy, edge, strap_x[net]) for net, ya, yb in group.rails if net in strap_x]
+    runs += [(net, ya + dy, yb + dy, edge, strap_x[net]) for net, ya, yb, _, _ in group.rails if net in strap_x]
+
+    # n-well under pgate's and pcascode's runs, clear of column 1's well and
+    # of the MIMs; the stripe from the small PMOS joins its well, which ties it
+    for net, ya, yb, _, _ in group.rails:
+        if net in ("pgate", "pcascode"):
+            if name in COLUMN_1:
+                x1, x2 = channel_x - 0.3, strap_x[net]
+            else:
+                x1, x2 = strap_x[net], left_2 + 0.2 if name == "small_pmos" else left_2 - MARGIN - 0.5
+            well.insert(draw.to_box(x1, ya + dy - 0.2, x2, yb + dy + 0.2))
 
 # run each rail to its strap, with via2 there
 wires, spans = {}, {}
@@ -460,6 +527,13 @@ lead("XC1", 74.4, 75.0)
 lead("XC2", 29.4, 30.0)
 lead("XC3", 35.4, 36.0)
 lead("XC4", plates["XC4"][3] - 0.2 - PAD, (plates["XC4"][3] + mirror_y) / 2)
+
+# n-well under the straps of pgate, VDD and pcascode too
+well_low = min(spans[net][0] for net in ("pgate", "pcascode"))
+well_high = max(spans[net][1] for net in ("pgate", "pcascode"))
+tracks = [strap_x[net] for net in ("pgate", "VDD", "pcascode")]
+well.insert(draw.to_box(min(tracks) - 0.6, well_low - 0.5, max(tracks) + 0.6, well_high + 0.5))
+pen.region("nwell", well.merged())
 
 # draw the straps, running the ports' down to the bottom edge to label them there
 PORTS = ("VDD", "VSS", "pd", "vbn", "vref", "ibias")
