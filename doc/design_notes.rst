@@ -359,7 +359,8 @@ Mirror gates shielded by VDD
    extracted netlist gives only -58.0 dB, so routing alone can't reach the schematic's figure. In the
    front end the trimmed supply gain at slow_cold with 0.255 pF goes from -41.56 to -41.96 dB (trim bench,
    four blocks extracted); with the bias from its schematic it is -43.15 dB. The li rails put about
-   1.6 kOhm in series with pgate's gates, which carry no DC current.
+   1.6 kOhm in series with pgate's gates, which carry no DC current; the front end extracts capacitance
+   only, so this resistance is not simulated.
 
 Bias wake-up timed against the wrong level
    The bias block bench timed IBIAS's wake-up against its own value at the end of the run, as the front
