@@ -362,6 +362,18 @@ Mirror gates shielded by VDD
    1.6 kOhm in series with pgate's gates, which carry no DC current; the front end extracts capacitance
    only, so this resistance is not simulated.
 
+The trimmed supply gain follows vbn, not vref
+   The trimmed supply gain at 25 uA peaks near 400 kHz, and with the bias drawn it is -41.96 dB at
+   slow_cold with 0.255 pF (trim bench, four blocks extracted). In copies of that deck an ideal 1 uF on
+   vref leaves it at -42.03 dB, while 1 uF on vbn takes it to -45.6 dB, so the injection pair's tail, a
+   vbn mirror that carries the steered average, is the path; vref's ripple is cancelled because vctl
+   follows it through Cint. Above 100 kHz vbn's ripple is a floor of -54 dB (-58 dB with the bias from its
+   schematic), the ratio of the capacitance from VDD-following nets onto vbn to vbn's 10.9 pF, so it is
+   no longer filtered by XR3: doubling XR3 in a copy gives -42.43 dB. Removing the bias's wiring
+   capacitances of vbn, of pgate and pcascode, or of the IBIAS branch (whose port follows VDD through
+   its load) each recover 1.4 to 2.1 dB of that floor, and all of them 4 dB. An ideal capacitor from vbn
+   to VSS added in a copy gives -42.81 dB with 5 pF, -43.41 dB with 11 pF and -44.04 dB with 22 pF.
+
 Bias wake-up timed against the wrong level
    The bias block bench timed IBIAS's wake-up against its own value at the end of the run, as the front
    end's bench once did, and failed to measure at all when the core never came back. It now times the
