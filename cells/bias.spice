@@ -42,6 +42,7 @@ XR3_8 r3_7 r3_8 VSS sky130_fd_pr__res_high_po W=0.35 L=29.13 $ as XR3_1
 XR3_9 r3_8 vbn VSS sky130_fd_pr__res_high_po W=0.35 L=29.13 $ as XR3_1
 XC1 vbn VSS sky130_fd_pr__cap_mim_m3_1 W=62.74 L=43.5 $ 10.9 pF with XC2 keeps the load's gate-drain ripple below -42 dB; the plate covers the mirror
 XC2 vbn VSS sky130_fd_pr__cap_mim_m3_1 W=45.98 L=58.58 $ covers the core; W brings XC1 and XC2 to six 30 um squares' worth
+XC5 VSS vbn VSS VSS sky130_fd_pr__nfet_01v8_lvt W=258 L=5.95 nf=10 ad=44.892 as=59.856 pd=313.08 ps=417.44 $ 11.4 pF at slow_cold doubles vbn's capacitance, so VDD ripple coupled onto vbn stays 5 dB lower; drawn under XC4 and XC2, at no area
 
 * vref, two nfet V_GS
 XM7 vref_cas pgate VDD VDD sky130_fd_pr__pfet_01v8 W=40 L=1 nf=4 ad=5.8 as=8.7 pd=41.16 ps=61.74 $ 0.5x, 5 uA

@@ -439,3 +439,17 @@ Every finger its own device
    654.18 against 654.06 MHz (signoff sim of each bench at tt, by hand). The kit's mismatch is drawn per
    device with its sigma over the square root of the total W times L, so a merged device has the spread
    of its fingers together, as the schematic's device does.
+
+More capacitance on vbn
+   XC5, ten nfet_01v8_lvt fingers of 25.8 by 5.95 um with their gates on vbn and everything else on VSS,
+   fills the substrate under XC4 and XC2 beside the core and adds 11.4 pF at slow_cold (11.2 pF at tt,
+   from the gate's ac current at 400 kHz in a small deck on the kit's models) inside the block's outline.
+   The LVT device stays in strong inversion at vbn's 0.71 to 0.77 V; the standard nfet gives a little less
+   and falls off sooner below 0.7 V. The trimmed supply gain at slow_cold with 0.255 pF goes from -41.96
+   to -43.22 dB and the trimmed ground gain from -40.40 to -42.03 dB (trim bench, four blocks extracted),
+   and the bias block's worst vbn ripple from -43.8 to -48.9 dB at slow_cold and from -41.5 to -47.4 dB at
+   fast_hot (its own bench). vbn now settles more slowly after PD falls: at slow_cold OUTP - OUTN is back
+   within 5 mV 40.4 us after PD falls at 25.2 uA (31.8 us before) and 52.8 us at 39 uA (45.2 us), while
+   IBIAS wakes in 5.07 us (powerdown bench at slow_cold). Magic wrote the lumped perimeter of XC5's VSS
+   strips in a first drawing as 1.21768k, which gustia/fingers.py then refused as an unparsed value; it now
+   reads SPICE's scale suffixes.

@@ -19,6 +19,8 @@ from pathlib import Path
 
 MOSFET = re.compile(r"sky130_fd_pr__[np]fet_\w+$")
 GEOMETRY = ("ad", "pd", "as", "ps")
+NUMBER = re.compile(r"([-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?)(meg|[tgkmunpf])?$", re.IGNORECASE)
+SCALE = {"t": 1e12, "g": 1e9, "meg": 1e6, "k": 1e3, "m": 1e-3, "u": 1e-6, "n": 1e-9, "p": 1e-12, "f": 1e-15}
 
 
 class NetlistError(Exception):
@@ -31,10 +33,12 @@ def parse_parameters(tokens, line):
         name, equals, value = token.partition("=")
         if not equals:
             raise NetlistError(f"unparsed parameter {token!r} in: {line}")
-        try:
-            parameters[name.lower()] = float(value)
-        except ValueError:
-            raise NetlistError(f"unparsed value {token!r} in: {line}") from None
+        # Magic writes large values with SPICE's scale suffixes (1.21768k)
+        number = NUMBER.match(value)
+        if not number:
+            raise NetlistError(f"unparsed value {token!r} in: {line}")
+        suffix = (number.group(2) or "").lower()
+        parameters[name.lower()] = float(number.group(1)) * SCALE.get(suffix, 1.0)
     return parameters
 
 

@@ -389,6 +389,35 @@ def draw_resistors():
     return group
 
 
+# vbn capacitor: nfet_01v8_lvt fingers in inversion, gates on vbn, strips and
+# body on VSS. The rows share their zones, which hold vbn and VSS in turn.
+CAP_W, CAP_L = 25.8, 5.95
+CAP_ZONES = ["VSS", "vbn", "VSS"]
+
+
+def draw_vbn_cap(name, gates):
+    group = Group(name, "n")
+    rails = []
+    rows_y = []
+    y = 0.5
+    for k, net in enumerate(CAP_ZONES):
+        zone_rails, y = zone(y, [net])
+        rails.append(zone_rails)
+        group.add_rails(zone_rails)
+        if k < len(CAP_ZONES) - 1:
+            y += ROW_GAP
+            rows_y.append(y)
+            y += CAP_W + ROW_GAP
+    for row, y0 in enumerate(rows_y):
+        row_rails = dict(rails[row])
+        row_rails.update(rails[row + 1])
+        segment(group.pen, 0.5, y0, CAP_W, CAP_L, ["VSS"] * (gates + 1), ["vbn"] * gates, row_rails)
+    x2 = 0.5 + segment_width(gates, CAP_L) + 0.5
+    group.pen.rect("lvtn", 0.2, 0.2, x2 - 0.2, y + 0.2)
+    group.finish(group.ring(0, 0, x2, y + 0.4), "VSS")
+    return group
+
+
 groups = {"core": draw_core(), "mirror": draw_mirror(), "nmos": draw_nmos(), "small_pmos": draw_small_pmos(),
           "resistors": draw_resistors(), "small_nmos": draw_small_nmos()}
 
@@ -397,6 +426,9 @@ def size(name):
     x1, y1, x2, y2 = groups[name].body
     return x2 - x1, y2 - y1
 
+
+caps = {"cap_a": draw_vbn_cap("bias_vbn_cap_a", 2), "cap_b": draw_vbn_cap("bias_vbn_cap_b", 3)}
+groups.update(caps)
 
 for name in groups:
     print(f"bias: {name}, {size(name)[0]:.2f} x {size(name)[1]:.2f} um")
@@ -432,6 +464,8 @@ strap_x = {net: channel_x + k * STRAP_PITCH + STRAP_W / 2 for k, nets in enumera
 left_2 = channel_x + len(CHANNEL) * STRAP_PITCH - (STRAP_PITCH - STRAP_W) + CLEAR + MARGIN
 corner = {"core": (right_1 - size("core")[0], left_1), "small_pmos": (left_2, left_1)}
 corner["mirror"] = (left_1, left_1 + size("core")[1] + 2 * MARGIN + CAP_GAP)
+corner["cap_a"] = (left_1, left_1)
+corner["cap_b"] = (right_1 + MARGIN - 45.98 + MARGIN, left_1)
 y = VREF_Y + MARGIN
 for name in ("small_nmos", "nmos", "resistors"):
     corner[name] = (left_2, y)
@@ -443,6 +477,8 @@ well = db.Region()
 for name, group in groups.items():
     dx, dy = (corner[name][k] - group.body[k] for k in (0, 1))
     top.insert(db.CellInstArray(group.cell.cell_index(), db.Trans(db.Vector(draw.nm(dx), draw.nm(dy)))))
+    if name in caps:
+        continue
     edge = group.ring[2] + dx if name in COLUMN_1 else group.ring[0] + dx
     runs += [(net, ya + dy, yb + dy, edge, strap_x[net]) for net, ya, yb, _, _ in group.rails if net in strap_x]
 
@@ -455,6 +491,25 @@ for name, group in groups.items():
             else:
                 x1, x2 = strap_x[net], left_2 + 0.2 if name == "small_pmos" else left_2 - MARGIN - 0.5
             well.insert(draw.to_box(x1, ya + dy - 0.2, x2, yb + dy + 0.2))
+
+# join the capacitors' rails across the gap between XC4 and XC2, and run vbn
+# up beside the core into the gap under XC1 and on to its strap. VSS drops
+# onto the bottom plate in the gap between the plates instead.
+cap_a, cap_b = caps["cap_a"], caps["cap_b"]
+shift = {name: (corner[name][0] - caps[name].body[0], corner[name][1] - caps[name].body[1]) for name in caps}
+a_right = cap_a.ring[2] + shift["cap_a"][0]
+b_left, b_right = (cap_b.ring[k] + shift["cap_b"][0] for k in (0, 2))
+spine_x = b_right + 0.3
+cap_rails = [(net, ya + shift["cap_b"][1], yb + shift["cap_b"][1]) for net, ya, yb, _, _ in cap_b.rails]
+core_top = corner["core"][1] + size("core")[1]
+run_y = (core_top + corner["mirror"][1]) / 2
+for net, ya, yb in cap_rails:
+    pen.rect("m2", a_right, ya, b_left, yb)
+    if net == "vbn":
+        pen.rect("m2", b_right, ya, spine_x + 0.5, yb)
+spine_low = min(ya for net, ya, _ in cap_rails if net == "vbn")
+pen.rect("m2", spine_x, spine_low, spine_x + 0.5, run_y + 0.25)
+runs.append(("vbn", run_y - 0.25, run_y + 0.25, spine_x, strap_x["vbn"]))
 
 # run each rail to its strap, with via2 there
 wires, spans = {}, {}
@@ -501,6 +556,12 @@ for names, side in ((("XC1", "XC2", "XC4"), 1), (("XC3",), -1)):
         if net == "VSS" and (xs > ring_x) == (side > 0):
             xa, xb = sorted((edge + side * 0.115, edge + side * 0.685))
             pen.via2_in(xa, ya, xb, yb)
+
+
+# drop the capacitors' VSS rails onto the bottom plate between XC4 and XC2
+for net, ya, yb in cap_rails:
+    if net == "VSS":
+        pen.via2_in(plates["XC4"][2] + 0.2, ya, plates["XC2"][0] - 0.2, yb)
 
 
 # Top plates: a via3 pad inside each MIM's channel side and a metal4 lead to
