@@ -65,7 +65,7 @@ dummy centroids within 0.1 um.
 | tia_pair | 75.0 x 103.0 um | see above |
 | postamp | 21.4 x 39.3 um | LVT pair in one common-centroid row (ABBABAAB from the centre outward) with shorted end pairs; the four load stripes a side interleaved between dummy stripes; the 50 tail fingers, each a copy of the bias unit, in two rows under the pair |
 | offset_loop | 126.4 x 98.6 um | OTA pair in ABBA order; the matched loads side by side in the middle of their row; the pre-filter's sixteen 24.6 um stripes interleaved between dummies; Cint as seven 30 um MIMs with their bottom plates on vref |
-| bias | 129.0 x 103.8 um | XM1 in the middle of a 3 x 3 array with the eight units of XM2; the two mirror rows interleaved and symmetric; R1 between end dummies; the filter MIMs as four plates, each over whole device groups |
+| bias | 129.0 x 103.8 um | XM1 in the middle of a 3 x 3 array with the eight units of XM2; the two mirror rows interleaved and symmetric; R1 between end dummies; the filter MIMs as four plates, each over whole device groups, with XC5 (LVT gate capacitance on vbn) under XC4 and XC2; pgate and pcascode shielded by VDD |
 
 Every row of the front end is simulated with the four blocks as extracted from their layouts (capacitance
 only). Magic lists each finger of a transistor as a device of its own; `make fingers` writes Magic's netlists
