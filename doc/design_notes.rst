@@ -422,7 +422,9 @@ CI over its ten minutes
    the trim bench's 105 runs; each run spends 10 of its 13 s in 32 operating points, about 330 Newton
    iterations each by gmin stepping. Neither a fixed gmin ladder (twice as slow) nor nodesets on vbn, vref
    and vctl (no faster) helped. The block configurations now run side by side before the front end's, and
-   ``.ci/run`` took 788 s on a clean clone of 02560fe, still over the plan's ten minutes (signoff/pending).
+   ``.ci/run`` took 788 s on a clean clone of 02560fe, still over the plan's ten minutes. With the fingers
+   merged (next note) it took 326 s on a clean clone of 92b6d10 and 354 s on 3fb2bfa, with the front end's
+   spec phase at 157 s and its faults at 124 s.
 
 Every finger its own device
    The cause of the slow extracted runs is that Magic lists every finger as a device of its own: 532

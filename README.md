@@ -91,45 +91,45 @@ netlists. The datasheet lists each row's change from the schematics to the extra
 fast corners and stays in `signoff/pending` (see doc/design_review.rst, finding 14).
 
 <!-- results: begin -->
-Written by `python3 scripts/readme_table.py` from the spec/table.md of `signoff run signoff/gustia.toml, in .ci/run on a clean clone of 02560fe`.
+Written by `python3 scripts/readme_table.py` from the spec/table.md of `signoff run signoff/gustia.toml, in .ci/run on a clean clone of 3fb2bfa`.
 
 | Row | Source | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|---|
-| differential transimpedance at 10 MHz | tia_pair, postamp, offset_loop, bias extracted | at least 66 | 75.253 | dBOhm | fast_hot | 75.253 | 78.913 | met |
-| -3 dB bandwidth of the differential transimpedance | tia_pair, postamp, offset_loop, bias extracted | at least 350 | 550.69 | MHz | slow_hot | 550.69 | 786.69 | met |
-| TIA loop phase margin, main and dummy | tia_pair, postamp, offset_loop, bias extracted | at least 50 | 82.425 | deg | slow_cold | 82.425 | 91.836 | met |
-| offset-cancellation loop phase margin | tia_pair, postamp, offset_loop, bias extracted | at least 60 | 75.373 | deg | slow_cold | 75.373 | 77.918 | met |
-| supply to differential output, worst from 1 kHz to 100 MHz | tia_pair, postamp, offset_loop, bias extracted | at most -20 | -33.602 | dB | slow_hot | -47.451 | -33.602 | met |
-| supply to differential output, every mismatch sample | tia_pair, postamp, offset_loop, bias extracted | at most -20 | -41.899 | dB | tt sample 2 | -50.076 | -41.899 | met |
-| supply to differential output, stretch | tia_pair, postamp, offset_loop, bias extracted | at most -30 | -33.602 | dB | slow_hot | -47.451 | -33.602 | met (stretch) |
-| untrimmed differential output offset from the operating point | tia_pair, postamp, offset_loop, bias extracted | at most 5 | 2.819 | mV | tt sample 15 | 0.027299 | 2.819 | met |
-| input-referred noise current, output noise to 500 MHz over midband transimpedance | tia_pair, postamp, offset_loop, bias extracted | at most 200 | 123.04 | nA | tt | 123.04 | 123.04 | met |
-| input-referred noise current, stretch | tia_pair, postamp, offset_loop, bias extracted | at most 150 | 123.04 | nA | tt | 123.04 | 123.04 | met (stretch) |
-| supply power from a transient | tia_pair, postamp, offset_loop, bias extracted | at most 9 | 5.9749 | mW | tt | 5.9749 | 5.9749 | met |
-| eye opening about 0 V, share of Ipp x 1995 Ohm, worst of 10 and 50 uA patterns | tia_pair, postamp, offset_loop, bias extracted | at least 70 | 353.51 | % | tt | 353.51 | 370.35 | met |
-| eye opening about 0 V, share of Ipp x 1995 Ohm, worst of 10 and 50 uA patterns | tia_pair, postamp, offset_loop, bias extracted | at least 70 | 279.51 | % | fast_cold | 279.51 | 439.29 | met |
-| bias reference current after fast and slow supply ramps | tia_pair, postamp, offset_loop, bias extracted | at least 10, at most 40 | 14.665 | uA | slow_cold | 14.665 | 26.579 | met |
-| model bandwidth against the transistors at the same corner | model | at most 10 | 1.0567 | % | slow_hot | 0.091857 | 1.0567 | met |
-| long PRBS7 eye from the model, recorded | model | no limit | 325.27 | % | tt | 249.62 | 409.98 | measured (stretch) |
-| offset-loop settling after power-up with data, from the model, recorded | model | no limit | 19.803 | us | tt | 11.841 | 30.623 | measured (stretch) |
-| OUTP - OUTN against the chip's ground moving against the board, 1 kHz to 100 MHz, dark and at 25 uA average | tia_pair, postamp, offset_loop, bias extracted | at most -20 | -13.183 | dB | slow_hot | -57.841 | -13.183 | missed |
-| -3 dB bandwidth with the core extracted, before the integrator's pad on IN | tia_pair, postamp, offset_loop, bias extracted | at least 420 | 550.69 | MHz | slow_hot | 550.69 | 786.69 | met |
-| -3 dB bandwidth with all 31 trim units on the main (31) or the dummy (-31) input | tia_pair, postamp, offset_loop, bias extracted | at least 420 | 474.09 | MHz | slow_hot code=31 | 474.09 | 787.49 | met |
-| input-referred noise current with all 31 trim units on either input (the plan's budget) | tia_pair, postamp, offset_loop, bias extracted | at most 130 | 124.01 | nA | tt code=31 | 124 | 124.01 | met |
-| trimmed: OUTP - OUTN against the chip's ground moving, 1 kHz to 100 MHz | tia_pair, postamp, offset_loop, bias extracted | at most -30 | -39.653 | dB | slow_hot cpd=255f | -58.457 | -39.653 | met |
-| trimmed: OUTP - OUTN against the chip's ground moving, 100 MHz to 1 GHz | tia_pair, postamp, offset_loop, bias extracted | at most -20 | -16.294 | dB | slow_cold cpd=255f | -30.685 | -16.294 | missed |
-| trimmed: supply to OUTP - OUTN, 1 kHz to 100 MHz | tia_pair, postamp, offset_loop, bias extracted | at most -40 | -41.306 | dB | slow_cold cpd=255f | -48.655 | -41.306 | met |
-| trimmed: supply to OUTP - OUTN, 100 MHz to 1 GHz | tia_pair, postamp, offset_loop, bias extracted | at most -30 | -32.633 | dB | slow_cold cpd=255f | -44.945 | -32.633 | met |
-| trimmed: supply to OUTP - OUTN, 1 kHz to 100 MHz, every mismatch sample, each trimmed afresh | tia_pair, postamp, offset_loop, bias extracted | at most -40 | -41.712 | dB | tt cpd=255f sample 2 | -50.735 | -41.712 | met |
+| differential transimpedance at 10 MHz | tia_pair, postamp, offset_loop, bias extracted | at least 66 | 74.749 | dBOhm | fast_hot | 74.749 | 78.631 | met |
+| -3 dB bandwidth of the differential transimpedance | tia_pair, postamp, offset_loop, bias extracted | at least 350 | 556.73 | MHz | slow_hot | 556.73 | 797.46 | met |
+| TIA loop phase margin, main and dummy | tia_pair, postamp, offset_loop, bias extracted | at least 50 | 82.165 | deg | slow_cold | 82.165 | 91.73 | met |
+| offset-cancellation loop phase margin | tia_pair, postamp, offset_loop, bias extracted | at least 60 | 75.632 | deg | slow_cold | 75.632 | 78.61 | met |
+| supply to differential output, worst from 1 kHz to 100 MHz | tia_pair, postamp, offset_loop, bias extracted | at most -20 | -33.882 | dB | slow_hot | -47.821 | -33.882 | met |
+| supply to differential output, every mismatch sample | tia_pair, postamp, offset_loop, bias extracted | at most -20 | -43.571 | dB | tt sample 25 | -50.355 | -43.571 | met |
+| supply to differential output, stretch | tia_pair, postamp, offset_loop, bias extracted | at most -30 | -33.882 | dB | slow_hot | -47.821 | -33.882 | met (stretch) |
+| untrimmed differential output offset from the operating point | tia_pair, postamp, offset_loop, bias extracted | at most 5 | 3.1154 | mV | tt sample 3 | 0.014662 | 3.1154 | met |
+| input-referred noise current, output noise to 500 MHz over midband transimpedance | tia_pair, postamp, offset_loop, bias extracted | at most 200 | 123.4 | nA | tt | 123.4 | 123.4 | met |
+| input-referred noise current, stretch | tia_pair, postamp, offset_loop, bias extracted | at most 150 | 123.4 | nA | tt | 123.4 | 123.4 | met (stretch) |
+| supply power from a transient | tia_pair, postamp, offset_loop, bias extracted | at most 9 | 5.9774 | mW | tt | 5.9774 | 5.9774 | met |
+| eye opening about 0 V, share of Ipp x 1995 Ohm, worst of 10 and 50 uA patterns | tia_pair, postamp, offset_loop, bias extracted | at least 70 | 338.57 | % | tt | 338.57 | 355.27 | met |
+| eye opening about 0 V, share of Ipp x 1995 Ohm, worst of 10 and 50 uA patterns | tia_pair, postamp, offset_loop, bias extracted | at least 70 | 264.34 | % | fast_cold | 264.34 | 425.32 | met |
+| bias reference current after fast and slow supply ramps | tia_pair, postamp, offset_loop, bias extracted | at least 10, at most 40 | 14.757 | uA | slow_cold | 14.757 | 26.475 | met |
+| model bandwidth against the transistors at the same corner | model | at most 10 | 1.0866 | % | slow_hot | 0.11125 | 1.0866 | met |
+| long PRBS7 eye from the model, recorded | model | no limit | 311.82 | % | tt | 235.62 | 396.45 | measured (stretch) |
+| offset-loop settling after power-up with data, from the model, recorded | model | no limit | 20.619 | us | tt | 12.658 | 31.235 | measured (stretch) |
+| OUTP - OUTN against the chip's ground moving against the board, 1 kHz to 100 MHz, dark and at 25 uA average | tia_pair, postamp, offset_loop, bias extracted | at most -20 | -13.459 | dB | slow_hot | -53.42 | -13.459 | missed |
+| -3 dB bandwidth with the core extracted, before the integrator's pad on IN | tia_pair, postamp, offset_loop, bias extracted | at least 420 | 556.73 | MHz | slow_hot | 556.73 | 797.46 | met |
+| -3 dB bandwidth with all 31 trim units on the main (31) or the dummy (-31) input | tia_pair, postamp, offset_loop, bias extracted | at least 420 | 479.01 | MHz | slow_hot code=31 | 479.01 | 798.04 | met |
+| input-referred noise current with all 31 trim units on either input (the plan's budget) | tia_pair, postamp, offset_loop, bias extracted | at most 130 | 124.39 | nA | tt code=31 | 124.37 | 124.39 | met |
+| trimmed: OUTP - OUTN against the chip's ground moving, 1 kHz to 100 MHz | tia_pair, postamp, offset_loop, bias extracted | at most -30 | -40.821 | dB | slow_hot cpd=255f | -58.099 | -40.821 | met |
+| trimmed: OUTP - OUTN against the chip's ground moving, 100 MHz to 1 GHz | tia_pair, postamp, offset_loop, bias extracted | at most -20 | -16.872 | dB | slow_cold cpd=255f | -31.487 | -16.872 | missed |
+| trimmed: supply to OUTP - OUTN, 1 kHz to 100 MHz | tia_pair, postamp, offset_loop, bias extracted | at most -40 | -43.224 | dB | slow_cold cpd=255f | -48.914 | -43.224 | met |
+| trimmed: supply to OUTP - OUTN, 100 MHz to 1 GHz | tia_pair, postamp, offset_loop, bias extracted | at most -30 | -33.139 | dB | slow_cold cpd=255f | -45.299 | -33.139 | met |
+| trimmed: supply to OUTP - OUTN, 1 kHz to 100 MHz, every mismatch sample, each trimmed afresh | tia_pair, postamp, offset_loop, bias extracted | at most -40 | -43.363 | dB | tt cpd=255f sample 25 | -51.221 | -43.363 | met |
 | steps between the code found and the nearer end of the range | tia_pair, postamp, offset_loop, bias extracted | at least 1 | 5 | steps | fast_cold cpd=345f | 5 | 31 | met |
-| supply current with PD high, from a transient | tia_pair, postamp, offset_loop, bias extracted | at most 1000 | 1.3487 | nA | tt | 1.3487 | 1.3487 | met |
-| supply current with PD high, from a transient, every corner | tia_pair, postamp, offset_loop, bias extracted | at most 10000 | 5.1832 | nA | fast_hot | 1.0899 | 5.1832 | met |
-| time after PD falls until IBIAS stays within 10 % of its settled value | tia_pair, postamp, offset_loop, bias extracted | at most 10 | 5.0691 | us | slow_cold | 3.0745 | 5.0691 | met |
-| phase margin of the OTA's follower loop, broken at gatep by double injection | tia_pair, postamp, offset_loop, bias extracted | at least 50 | 55.208 | deg | fast_cold | 55.208 | 64.199 | met |
-| phase margin of the bias core's loop, broken at pgate by double injection | tia_pair, postamp, offset_loop, bias extracted | at least 50 | 103.81 | deg | fast_cold | 103.81 | 107.51 | met |
-| differential output offset from the operating point at 39 uA average, every corner | tia_pair, postamp, offset_loop, bias extracted | at most 5 | 0.9107 | mV | slow_cold | 0.23988 | 0.9107 | met |
-| offset-loop unity-gain frequency of the model, fitted from the blocks at the corner | model | at least 5, at most 100 | 31.528 | kHz | slow_hot | 31.528 | 70.129 | met |
-| offset-loop settling with data after PD falls, from the model started at the powered-down Cint voltage, recorded | model | no limit | 19.803 | us | tt | 11.841 | 30.623 | measured (stretch) |
+| supply current with PD high, from a transient | tia_pair, postamp, offset_loop, bias extracted | at most 1000 | 1.1261 | nA | tt | 1.1261 | 1.1261 | met |
+| supply current with PD high, from a transient, every corner | tia_pair, postamp, offset_loop, bias extracted | at most 10000 | 4.8596 | nA | fast_hot | 0.77673 | 4.8596 | met |
+| time after PD falls until IBIAS stays within 10 % of its settled value | tia_pair, postamp, offset_loop, bias extracted | at most 10 | 5.065 | us | slow_cold | 3.0832 | 5.065 | met |
+| phase margin of the OTA's follower loop, broken at gatep by double injection | tia_pair, postamp, offset_loop, bias extracted | at least 50 | 55.348 | deg | fast_cold | 55.348 | 64.291 | met |
+| phase margin of the bias core's loop, broken at pgate by double injection | tia_pair, postamp, offset_loop, bias extracted | at least 50 | 104.06 | deg | fast_cold | 104.06 | 107.91 | met |
+| differential output offset from the operating point at 39 uA average, every corner | tia_pair, postamp, offset_loop, bias extracted | at most 5 | 0.85865 | mV | slow_cold | 0.24065 | 0.85865 | met |
+| offset-loop unity-gain frequency of the model, fitted from the blocks at the corner | model | at least 5, at most 100 | 30.648 | kHz | slow_hot | 30.648 | 66.221 | met |
+| offset-loop settling with data after PD falls, from the model started at the powered-down Cint voltage, recorded | model | no limit | 20.619 | us | tt | 12.658 | 31.235 | measured (stretch) |
 <!-- results: end -->
 
 Each drawn block also has its own sign-off, `signoff/BLOCK.toml` (DRC in KLayout's deck and Magic's full
@@ -137,15 +137,15 @@ rules, LVS in Magic and netgen, extraction), with rows on its block bench alone 
 fast_hot. The core's:
 
 <!-- results tia_pair: begin -->
-Written by `python3 scripts/readme_table.py` from the spec/table.md of `signoff run signoff/tia_pair.toml, in .ci/run on a clean clone of 02560fe`.
+Written by `python3 scripts/readme_table.py` from the spec/table.md of `signoff run signoff/tia_pair.toml, in .ci/run on a clean clone of 3fb2bfa`.
 
 | Row | Source | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|---|
-| main minus dummy output against VDD, equal MIMs on both inputs, 1 kHz to 1 GHz, extracted core | tia_pair extracted | at most -50 | -54.325 | dB | slow_cold | -58.29 | -54.325 | met |
+| main minus dummy output against VDD, equal MIMs on both inputs, 1 kHz to 1 GHz, extracted core | tia_pair extracted | at most -50 | -54.34 | dB | slow_cold | -58.288 | -54.34 | met |
 | capacitance added by all 31 units on the smaller side, extracted core | tia_pair extracted | at least 90 | 95.396 | fF | fast_hot | 95.396 | 159.7 | met |
-| capacitance added by one unit on either input, extracted core | tia_pair extracted | at most 6 | 5.6433 | fF | slow_cold | 3.418 | 5.6433 | met |
-| main TIA loop phase margin, extracted core | tia_pair extracted | at least 50 | 80.933 | deg | slow_cold | 80.933 | 91.355 | met |
-| dummy TIA loop phase margin, extracted core | tia_pair extracted | at least 50 | 80.926 | deg | slow_cold | 80.926 | 91.349 | met |
+| capacitance added by one unit on either input, extracted core | tia_pair extracted | at most 6 | 5.6433 | fF | slow_cold | 3.4179 | 5.6433 | met |
+| main TIA loop phase margin, extracted core | tia_pair extracted | at least 50 | 80.731 | deg | slow_cold | 80.731 | 91.236 | met |
+| dummy TIA loop phase margin, extracted core | tia_pair extracted | at least 50 | 80.723 | deg | slow_cold | 80.723 | 91.23 | met |
 | distance between the centroids of the main and dummy M1 fingers | tia_pair extracted | at most 0.1 | 0 | um | tt | 0 | 0 | met |
 | distance between the centroids of the main and dummy RD stripes | tia_pair extracted | at most 0.1 | 0 | um | tt | 0 | 0 | met |
 | distance between the centroids of the main and dummy RF stripes | tia_pair extracted | at most 0.1 | 0 | um | tt | 0 | 0 | met |
@@ -156,19 +156,19 @@ Written by `python3 scripts/readme_table.py` from the spec/table.md of `signoff 
 The post-amplifier's (extracted with wire resistance too, so that its offset row reads the wiring):
 
 <!-- results postamp: begin -->
-Written by `python3 scripts/readme_table.py` from the spec/table.md of `signoff run signoff/postamp.toml, in .ci/run on a clean clone of 02560fe`.
+Written by `python3 scripts/readme_table.py` from the spec/table.md of `signoff run signoff/postamp.toml, in .ci/run on a clean clone of 3fb2bfa`.
 
 | Row | Source | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|---|
-| differential gain at 1 MHz, loaded by the next stage, extracted block | postamp extracted | at least 1.5 | 2.6318 | V/V | fast_hot | 2.6318 | 4.205 | met |
-| differential -3 dB bandwidth, loaded by the next stage, extracted block | postamp extracted | at least 1 | 1.0429 | GHz | slow_cold | 1.0429 | 1.552 | met |
-| input-referred offset of one half against its mirror image, both inputs at one level, extracted block | postamp extracted | at most 0.2 | 0.094528 | mV | fast_hot | 0.086822 | 0.094528 | met |
+| differential gain at 1 MHz, loaded by the next stage, extracted block | postamp extracted | at least 1.5 | 2.5006 | V/V | fast_hot | 2.5006 | 4.0574 | met |
+| differential -3 dB bandwidth, loaded by the next stage, extracted block | postamp extracted | at least 1 | 1.0612 | GHz | slow_cold | 1.0612 | 1.5919 | met |
+| input-referred offset of one half against its mirror image, both inputs at one level, extracted block | postamp extracted | at most 0.2 | 0.091773 | mV | fast_hot | 0.083708 | 0.091773 | met |
 <!-- results postamp: end -->
 
 The offset loop's:
 
 <!-- results offset_loop: begin -->
-Written by `python3 scripts/readme_table.py` from the spec/table.md of `signoff run signoff/offset_loop.toml, in .ci/run on a clean clone of 02560fe`.
+Written by `python3 scripts/readme_table.py` from the spec/table.md of `signoff run signoff/offset_loop.toml, in .ci/run on a clean clone of 3fb2bfa`.
 
 | Row | Source | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|---|
@@ -193,21 +193,21 @@ Written by `python3 scripts/readme_table.py` from the spec/table.md of `signoff 
 The bias block's:
 
 <!-- results bias: begin -->
-Written by `python3 scripts/readme_table.py` from the spec/table.md of `signoff run signoff/bias.toml, in .ci/run on a clean clone of 02560fe`.
+Written by `python3 scripts/readme_table.py` from the spec/table.md of `signoff run signoff/bias.toml, in .ci/run on a clean clone of 3fb2bfa`.
 
 | Row | Source | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|---|
 | IBIAS sunk into a diode-connected pfet, 0.1 ms after a 1 ms supply ramp | bias extracted | at least 14, at most 28 | 14.779 | uA | slow_cold | 14.779 | 26.782 | met |
-| IBIAS from 15 to 19.5 us after a 1 us supply ramp | bias extracted | at least 14, at most 28 | 14.783 | uA | slow_cold | 14.783 | 26.783 | met |
-| worst vref over VDD from 1 kHz to 100 MHz, 10 pF standing in for Cint | bias extracted | at most -40 | -62.463 | dB | tt | -62.463 | -62.463 | met |
-| worst vref over VDD from 1 kHz to 100 MHz, every corner | bias extracted | at most -35 | -61.663 | dB | fast_hot | -63.457 | -61.663 | met |
-| worst vbn over VDD from 1 kHz to 100 MHz, loaded by 60 unit fingers | bias extracted | at most -40 | -42.318 | dB | tt | -42.318 | -42.318 | met |
-| worst vbn over VDD from 1 kHz to 100 MHz, every corner | bias extracted | at most -35 | -41.168 | dB | fast_hot | -43.473 | -41.168 | met |
-| supply current with PD high, 30 to 40 us after PD rises, IBIAS load included | bias extracted | at most 1000 | 0.14177 | nA | tt | 0.14177 | 0.14177 | met |
-| supply current with PD high, 30 to 40 us after PD rises, every corner | bias extracted | at most 10000 | 0.31471 | nA | fast_hot | 0.11703 | 0.31471 | met |
-| vref with PD high, magnitude | bias extracted | at most 10 | 0.00049927 | mV | fast_hot | 5.1406e-05 | 0.00049927 | met |
-| vbn with PD high, magnitude | bias extracted | at most 10 | 0.00041407 | mV | fast_hot | 0.00029682 | 0.00041407 | met |
-| time after PD falls until IBIAS stays within 10 % of its value before PD rose | bias extracted | at most 10 | 5.0199 | us | slow_cold | 3.0622 | 5.0199 | met |
+| IBIAS from 15 to 19.5 us after a 1 us supply ramp | bias extracted | at least 14, at most 28 | 14.786 | uA | slow_cold | 14.786 | 26.786 | met |
+| worst vref over VDD from 1 kHz to 100 MHz, 10 pF standing in for Cint | bias extracted | at most -40 | -65.059 | dB | tt | -65.059 | -65.059 | met |
+| worst vref over VDD from 1 kHz to 100 MHz, every corner | bias extracted | at most -35 | -64.293 | dB | fast_hot | -66.111 | -64.293 | met |
+| worst vbn over VDD from 1 kHz to 100 MHz, loaded by 60 unit fingers | bias extracted | at most -40 | -48.149 | dB | tt | -48.149 | -48.149 | met |
+| worst vbn over VDD from 1 kHz to 100 MHz, every corner | bias extracted | at most -35 | -47.439 | dB | fast_hot | -48.931 | -47.439 | met |
+| supply current with PD high, 30 to 40 us after PD rises, IBIAS load included | bias extracted | at most 1000 | 0.14312 | nA | tt | 0.14312 | 0.14312 | met |
+| supply current with PD high, 30 to 40 us after PD rises, every corner | bias extracted | at most 10000 | 0.31979 | nA | fast_hot | 0.11754 | 0.31979 | met |
+| vref with PD high, magnitude | bias extracted | at most 10 | 0.0004989 | mV | fast_hot | 5.1075e-05 | 0.0004989 | met |
+| vbn with PD high, magnitude | bias extracted | at most 10 | 0.00041392 | mV | fast_hot | 0.000297 | 0.00041392 | met |
+| time after PD falls until IBIAS stays within 10 % of its value before PD rose | bias extracted | at most 10 | 5.0657 | us | slow_cold | 3.0498 | 5.0657 | met |
 <!-- results bias: end -->
 
 ## Running it
@@ -306,7 +306,7 @@ Hold PD low from power-up; high powers the front end down (see the datasheet's P
    holds over supply and temperature. If OUTP - OUTN follows the tone strongly at every code, PDREF is open
    or tied elsewhere.
 
-The trim bench finds these codes (`signoff run` in `.ci/run` on clean clones of 4a25908, b4fa36e and 02560fe, PDREF at both
+The trim bench finds these codes (`signoff run` in `.ci/run` on clean clones of 4a25908, b4fa36e, 02560fe and 3fb2bfa, PDREF at both
 ends of its range):
 
 | Corner | 0.255 pF | 0.3 pF | 0.345 pF |

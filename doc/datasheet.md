@@ -47,59 +47,59 @@ extracted from their drawn layouts (capacitance only), with the estimated loads 
 or the real-number model fitted from those netlists at the same corner.
 
 <!-- results: begin -->
-Written by `python3 scripts/readme_table.py` from the spec/table.md of `signoff run signoff/gustia.toml, in .ci/run on a clean clone of 02560fe`.
+Written by `python3 scripts/readme_table.py` from the spec/table.md of `signoff run signoff/gustia.toml, in .ci/run on a clean clone of 3fb2bfa`.
 
 | Row | Source | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|---|
-| differential transimpedance at 10 MHz | tia_pair, postamp, offset_loop, bias extracted | at least 66 | 75.253 | dBOhm | fast_hot | 75.253 | 78.913 | met |
-| -3 dB bandwidth of the differential transimpedance | tia_pair, postamp, offset_loop, bias extracted | at least 350 | 550.69 | MHz | slow_hot | 550.69 | 786.69 | met |
-| TIA loop phase margin, main and dummy | tia_pair, postamp, offset_loop, bias extracted | at least 50 | 82.425 | deg | slow_cold | 82.425 | 91.836 | met |
-| offset-cancellation loop phase margin | tia_pair, postamp, offset_loop, bias extracted | at least 60 | 75.373 | deg | slow_cold | 75.373 | 77.918 | met |
-| supply to differential output, worst from 1 kHz to 100 MHz | tia_pair, postamp, offset_loop, bias extracted | at most -20 | -33.602 | dB | slow_hot | -47.451 | -33.602 | met |
-| supply to differential output, every mismatch sample | tia_pair, postamp, offset_loop, bias extracted | at most -20 | -41.899 | dB | tt sample 2 | -50.076 | -41.899 | met |
-| supply to differential output, stretch | tia_pair, postamp, offset_loop, bias extracted | at most -30 | -33.602 | dB | slow_hot | -47.451 | -33.602 | met (stretch) |
-| untrimmed differential output offset from the operating point | tia_pair, postamp, offset_loop, bias extracted | at most 5 | 2.819 | mV | tt sample 15 | 0.027299 | 2.819 | met |
-| input-referred noise current, output noise to 500 MHz over midband transimpedance | tia_pair, postamp, offset_loop, bias extracted | at most 200 | 123.04 | nA | tt | 123.04 | 123.04 | met |
-| input-referred noise current, stretch | tia_pair, postamp, offset_loop, bias extracted | at most 150 | 123.04 | nA | tt | 123.04 | 123.04 | met (stretch) |
-| supply power from a transient | tia_pair, postamp, offset_loop, bias extracted | at most 9 | 5.9749 | mW | tt | 5.9749 | 5.9749 | met |
-| eye opening about 0 V, share of Ipp x 1995 Ohm, worst of 10 and 50 uA patterns | tia_pair, postamp, offset_loop, bias extracted | at least 70 | 353.51 | % | tt | 353.51 | 370.35 | met |
-| eye opening about 0 V, share of Ipp x 1995 Ohm, worst of 10 and 50 uA patterns | tia_pair, postamp, offset_loop, bias extracted | at least 70 | 279.51 | % | fast_cold | 279.51 | 439.29 | met |
-| bias reference current after fast and slow supply ramps | tia_pair, postamp, offset_loop, bias extracted | at least 10, at most 40 | 14.665 | uA | slow_cold | 14.665 | 26.579 | met |
-| model bandwidth against the transistors at the same corner | model | at most 10 | 1.0567 | % | slow_hot | 0.091857 | 1.0567 | met |
-| long PRBS7 eye from the model, recorded | model | no limit | 325.27 | % | tt | 249.62 | 409.98 | measured (stretch) |
-| offset-loop settling after power-up with data, from the model, recorded | model | no limit | 19.803 | us | tt | 11.841 | 30.623 | measured (stretch) |
-| OUTP - OUTN against the chip's ground moving against the board, 1 kHz to 100 MHz, dark and at 25 uA average | tia_pair, postamp, offset_loop, bias extracted | at most -20 | -13.183 | dB | slow_hot | -57.841 | -13.183 | missed |
-| -3 dB bandwidth with the core extracted, before the integrator's pad on IN | tia_pair, postamp, offset_loop, bias extracted | at least 420 | 550.69 | MHz | slow_hot | 550.69 | 786.69 | met |
-| -3 dB bandwidth with all 31 trim units on the main (31) or the dummy (-31) input | tia_pair, postamp, offset_loop, bias extracted | at least 420 | 474.09 | MHz | slow_hot code=31 | 474.09 | 787.49 | met |
-| input-referred noise current with all 31 trim units on either input (the plan's budget) | tia_pair, postamp, offset_loop, bias extracted | at most 130 | 124.01 | nA | tt code=31 | 124 | 124.01 | met |
-| trimmed: OUTP - OUTN against the chip's ground moving, 1 kHz to 100 MHz | tia_pair, postamp, offset_loop, bias extracted | at most -30 | -39.653 | dB | slow_hot cpd=255f | -58.457 | -39.653 | met |
-| trimmed: OUTP - OUTN against the chip's ground moving, 100 MHz to 1 GHz | tia_pair, postamp, offset_loop, bias extracted | at most -20 | -16.294 | dB | slow_cold cpd=255f | -30.685 | -16.294 | missed |
-| trimmed: supply to OUTP - OUTN, 1 kHz to 100 MHz | tia_pair, postamp, offset_loop, bias extracted | at most -40 | -41.306 | dB | slow_cold cpd=255f | -48.655 | -41.306 | met |
-| trimmed: supply to OUTP - OUTN, 100 MHz to 1 GHz | tia_pair, postamp, offset_loop, bias extracted | at most -30 | -32.633 | dB | slow_cold cpd=255f | -44.945 | -32.633 | met |
-| trimmed: supply to OUTP - OUTN, 1 kHz to 100 MHz, every mismatch sample, each trimmed afresh | tia_pair, postamp, offset_loop, bias extracted | at most -40 | -41.712 | dB | tt cpd=255f sample 2 | -50.735 | -41.712 | met |
+| differential transimpedance at 10 MHz | tia_pair, postamp, offset_loop, bias extracted | at least 66 | 74.749 | dBOhm | fast_hot | 74.749 | 78.631 | met |
+| -3 dB bandwidth of the differential transimpedance | tia_pair, postamp, offset_loop, bias extracted | at least 350 | 556.73 | MHz | slow_hot | 556.73 | 797.46 | met |
+| TIA loop phase margin, main and dummy | tia_pair, postamp, offset_loop, bias extracted | at least 50 | 82.165 | deg | slow_cold | 82.165 | 91.73 | met |
+| offset-cancellation loop phase margin | tia_pair, postamp, offset_loop, bias extracted | at least 60 | 75.632 | deg | slow_cold | 75.632 | 78.61 | met |
+| supply to differential output, worst from 1 kHz to 100 MHz | tia_pair, postamp, offset_loop, bias extracted | at most -20 | -33.882 | dB | slow_hot | -47.821 | -33.882 | met |
+| supply to differential output, every mismatch sample | tia_pair, postamp, offset_loop, bias extracted | at most -20 | -43.571 | dB | tt sample 25 | -50.355 | -43.571 | met |
+| supply to differential output, stretch | tia_pair, postamp, offset_loop, bias extracted | at most -30 | -33.882 | dB | slow_hot | -47.821 | -33.882 | met (stretch) |
+| untrimmed differential output offset from the operating point | tia_pair, postamp, offset_loop, bias extracted | at most 5 | 3.1154 | mV | tt sample 3 | 0.014662 | 3.1154 | met |
+| input-referred noise current, output noise to 500 MHz over midband transimpedance | tia_pair, postamp, offset_loop, bias extracted | at most 200 | 123.4 | nA | tt | 123.4 | 123.4 | met |
+| input-referred noise current, stretch | tia_pair, postamp, offset_loop, bias extracted | at most 150 | 123.4 | nA | tt | 123.4 | 123.4 | met (stretch) |
+| supply power from a transient | tia_pair, postamp, offset_loop, bias extracted | at most 9 | 5.9774 | mW | tt | 5.9774 | 5.9774 | met |
+| eye opening about 0 V, share of Ipp x 1995 Ohm, worst of 10 and 50 uA patterns | tia_pair, postamp, offset_loop, bias extracted | at least 70 | 338.57 | % | tt | 338.57 | 355.27 | met |
+| eye opening about 0 V, share of Ipp x 1995 Ohm, worst of 10 and 50 uA patterns | tia_pair, postamp, offset_loop, bias extracted | at least 70 | 264.34 | % | fast_cold | 264.34 | 425.32 | met |
+| bias reference current after fast and slow supply ramps | tia_pair, postamp, offset_loop, bias extracted | at least 10, at most 40 | 14.757 | uA | slow_cold | 14.757 | 26.475 | met |
+| model bandwidth against the transistors at the same corner | model | at most 10 | 1.0866 | % | slow_hot | 0.11125 | 1.0866 | met |
+| long PRBS7 eye from the model, recorded | model | no limit | 311.82 | % | tt | 235.62 | 396.45 | measured (stretch) |
+| offset-loop settling after power-up with data, from the model, recorded | model | no limit | 20.619 | us | tt | 12.658 | 31.235 | measured (stretch) |
+| OUTP - OUTN against the chip's ground moving against the board, 1 kHz to 100 MHz, dark and at 25 uA average | tia_pair, postamp, offset_loop, bias extracted | at most -20 | -13.459 | dB | slow_hot | -53.42 | -13.459 | missed |
+| -3 dB bandwidth with the core extracted, before the integrator's pad on IN | tia_pair, postamp, offset_loop, bias extracted | at least 420 | 556.73 | MHz | slow_hot | 556.73 | 797.46 | met |
+| -3 dB bandwidth with all 31 trim units on the main (31) or the dummy (-31) input | tia_pair, postamp, offset_loop, bias extracted | at least 420 | 479.01 | MHz | slow_hot code=31 | 479.01 | 798.04 | met |
+| input-referred noise current with all 31 trim units on either input (the plan's budget) | tia_pair, postamp, offset_loop, bias extracted | at most 130 | 124.39 | nA | tt code=31 | 124.37 | 124.39 | met |
+| trimmed: OUTP - OUTN against the chip's ground moving, 1 kHz to 100 MHz | tia_pair, postamp, offset_loop, bias extracted | at most -30 | -40.821 | dB | slow_hot cpd=255f | -58.099 | -40.821 | met |
+| trimmed: OUTP - OUTN against the chip's ground moving, 100 MHz to 1 GHz | tia_pair, postamp, offset_loop, bias extracted | at most -20 | -16.872 | dB | slow_cold cpd=255f | -31.487 | -16.872 | missed |
+| trimmed: supply to OUTP - OUTN, 1 kHz to 100 MHz | tia_pair, postamp, offset_loop, bias extracted | at most -40 | -43.224 | dB | slow_cold cpd=255f | -48.914 | -43.224 | met |
+| trimmed: supply to OUTP - OUTN, 100 MHz to 1 GHz | tia_pair, postamp, offset_loop, bias extracted | at most -30 | -33.139 | dB | slow_cold cpd=255f | -45.299 | -33.139 | met |
+| trimmed: supply to OUTP - OUTN, 1 kHz to 100 MHz, every mismatch sample, each trimmed afresh | tia_pair, postamp, offset_loop, bias extracted | at most -40 | -43.363 | dB | tt cpd=255f sample 25 | -51.221 | -43.363 | met |
 | steps between the code found and the nearer end of the range | tia_pair, postamp, offset_loop, bias extracted | at least 1 | 5 | steps | fast_cold cpd=345f | 5 | 31 | met |
-| supply current with PD high, from a transient | tia_pair, postamp, offset_loop, bias extracted | at most 1000 | 1.3487 | nA | tt | 1.3487 | 1.3487 | met |
-| supply current with PD high, from a transient, every corner | tia_pair, postamp, offset_loop, bias extracted | at most 10000 | 5.1832 | nA | fast_hot | 1.0899 | 5.1832 | met |
-| time after PD falls until IBIAS stays within 10 % of its settled value | tia_pair, postamp, offset_loop, bias extracted | at most 10 | 5.0691 | us | slow_cold | 3.0745 | 5.0691 | met |
-| phase margin of the OTA's follower loop, broken at gatep by double injection | tia_pair, postamp, offset_loop, bias extracted | at least 50 | 55.208 | deg | fast_cold | 55.208 | 64.199 | met |
-| phase margin of the bias core's loop, broken at pgate by double injection | tia_pair, postamp, offset_loop, bias extracted | at least 50 | 103.81 | deg | fast_cold | 103.81 | 107.51 | met |
-| differential output offset from the operating point at 39 uA average, every corner | tia_pair, postamp, offset_loop, bias extracted | at most 5 | 0.9107 | mV | slow_cold | 0.23988 | 0.9107 | met |
-| offset-loop unity-gain frequency of the model, fitted from the blocks at the corner | model | at least 5, at most 100 | 31.528 | kHz | slow_hot | 31.528 | 70.129 | met |
-| offset-loop settling with data after PD falls, from the model started at the powered-down Cint voltage, recorded | model | no limit | 19.803 | us | tt | 11.841 | 30.623 | measured (stretch) |
+| supply current with PD high, from a transient | tia_pair, postamp, offset_loop, bias extracted | at most 1000 | 1.1261 | nA | tt | 1.1261 | 1.1261 | met |
+| supply current with PD high, from a transient, every corner | tia_pair, postamp, offset_loop, bias extracted | at most 10000 | 4.8596 | nA | fast_hot | 0.77673 | 4.8596 | met |
+| time after PD falls until IBIAS stays within 10 % of its settled value | tia_pair, postamp, offset_loop, bias extracted | at most 10 | 5.065 | us | slow_cold | 3.0832 | 5.065 | met |
+| phase margin of the OTA's follower loop, broken at gatep by double injection | tia_pair, postamp, offset_loop, bias extracted | at least 50 | 55.348 | deg | fast_cold | 55.348 | 64.291 | met |
+| phase margin of the bias core's loop, broken at pgate by double injection | tia_pair, postamp, offset_loop, bias extracted | at least 50 | 104.06 | deg | fast_cold | 104.06 | 107.91 | met |
+| differential output offset from the operating point at 39 uA average, every corner | tia_pair, postamp, offset_loop, bias extracted | at most 5 | 0.85865 | mV | slow_cold | 0.24065 | 0.85865 | met |
+| offset-loop unity-gain frequency of the model, fitted from the blocks at the corner | model | at least 5, at most 100 | 30.648 | kHz | slow_hot | 30.648 | 66.221 | met |
+| offset-loop settling with data after PD falls, from the model started at the powered-down Cint voltage, recorded | model | no limit | 20.619 | us | tt | 12.658 | 31.235 | measured (stretch) |
 <!-- results: end -->
 
 The drawn core's own sign-off (`signoff/tia_pair.toml`), on its block bench with an ideal 20 uA bias:
 
 <!-- results tia_pair: begin -->
-Written by `python3 scripts/readme_table.py` from the spec/table.md of `signoff run signoff/tia_pair.toml, in .ci/run on a clean clone of 02560fe`.
+Written by `python3 scripts/readme_table.py` from the spec/table.md of `signoff run signoff/tia_pair.toml, in .ci/run on a clean clone of 3fb2bfa`.
 
 | Row | Source | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|---|
-| main minus dummy output against VDD, equal MIMs on both inputs, 1 kHz to 1 GHz, extracted core | tia_pair extracted | at most -50 | -54.325 | dB | slow_cold | -58.29 | -54.325 | met |
+| main minus dummy output against VDD, equal MIMs on both inputs, 1 kHz to 1 GHz, extracted core | tia_pair extracted | at most -50 | -54.34 | dB | slow_cold | -58.288 | -54.34 | met |
 | capacitance added by all 31 units on the smaller side, extracted core | tia_pair extracted | at least 90 | 95.396 | fF | fast_hot | 95.396 | 159.7 | met |
-| capacitance added by one unit on either input, extracted core | tia_pair extracted | at most 6 | 5.6433 | fF | slow_cold | 3.418 | 5.6433 | met |
-| main TIA loop phase margin, extracted core | tia_pair extracted | at least 50 | 80.933 | deg | slow_cold | 80.933 | 91.355 | met |
-| dummy TIA loop phase margin, extracted core | tia_pair extracted | at least 50 | 80.926 | deg | slow_cold | 80.926 | 91.349 | met |
+| capacitance added by one unit on either input, extracted core | tia_pair extracted | at most 6 | 5.6433 | fF | slow_cold | 3.4179 | 5.6433 | met |
+| main TIA loop phase margin, extracted core | tia_pair extracted | at least 50 | 80.731 | deg | slow_cold | 80.731 | 91.236 | met |
+| dummy TIA loop phase margin, extracted core | tia_pair extracted | at least 50 | 80.723 | deg | slow_cold | 80.723 | 91.23 | met |
 | distance between the centroids of the main and dummy M1 fingers | tia_pair extracted | at most 0.1 | 0 | um | tt | 0 | 0 | met |
 | distance between the centroids of the main and dummy RD stripes | tia_pair extracted | at most 0.1 | 0 | um | tt | 0 | 0 | met |
 | distance between the centroids of the main and dummy RF stripes | tia_pair extracted | at most 0.1 | 0 | um | tt | 0 | 0 | met |
@@ -111,20 +111,20 @@ The post-amplifier's own sign-off (`signoff/postamp.toml`), extracted with wire 
 its offset row reads the drawn source and tail wiring:
 
 <!-- results postamp: begin -->
-Written by `python3 scripts/readme_table.py` from the spec/table.md of `signoff run signoff/postamp.toml, in .ci/run on a clean clone of 02560fe`.
+Written by `python3 scripts/readme_table.py` from the spec/table.md of `signoff run signoff/postamp.toml, in .ci/run on a clean clone of 3fb2bfa`.
 
 | Row | Source | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|---|
-| differential gain at 1 MHz, loaded by the next stage, extracted block | postamp extracted | at least 1.5 | 2.6318 | V/V | fast_hot | 2.6318 | 4.205 | met |
-| differential -3 dB bandwidth, loaded by the next stage, extracted block | postamp extracted | at least 1 | 1.0429 | GHz | slow_cold | 1.0429 | 1.552 | met |
-| input-referred offset of one half against its mirror image, both inputs at one level, extracted block | postamp extracted | at most 0.2 | 0.094528 | mV | fast_hot | 0.086822 | 0.094528 | met |
+| differential gain at 1 MHz, loaded by the next stage, extracted block | postamp extracted | at least 1.5 | 2.5006 | V/V | fast_hot | 2.5006 | 4.0574 | met |
+| differential -3 dB bandwidth, loaded by the next stage, extracted block | postamp extracted | at least 1 | 1.0612 | GHz | slow_cold | 1.0612 | 1.5919 | met |
+| input-referred offset of one half against its mirror image, both inputs at one level, extracted block | postamp extracted | at most 0.2 | 0.091773 | mV | fast_hot | 0.083708 | 0.091773 | met |
 <!-- results postamp: end -->
 
 The offset loop's own sign-off (`signoff/offset_loop.toml`), on its block bench with a stand-in front end
 of gain 0.75 and a fixed 20 uA reference:
 
 <!-- results offset_loop: begin -->
-Written by `python3 scripts/readme_table.py` from the spec/table.md of `signoff run signoff/offset_loop.toml, in .ci/run on a clean clone of 02560fe`.
+Written by `python3 scripts/readme_table.py` from the spec/table.md of `signoff run signoff/offset_loop.toml, in .ci/run on a clean clone of 3fb2bfa`.
 
 | Row | Source | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|---|
@@ -149,21 +149,21 @@ Written by `python3 scripts/readme_table.py` from the spec/table.md of `signoff 
 The bias block's own sign-off (`signoff/bias.toml`):
 
 <!-- results bias: begin -->
-Written by `python3 scripts/readme_table.py` from the spec/table.md of `signoff run signoff/bias.toml, in .ci/run on a clean clone of 02560fe`.
+Written by `python3 scripts/readme_table.py` from the spec/table.md of `signoff run signoff/bias.toml, in .ci/run on a clean clone of 3fb2bfa`.
 
 | Row | Source | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|---|
 | IBIAS sunk into a diode-connected pfet, 0.1 ms after a 1 ms supply ramp | bias extracted | at least 14, at most 28 | 14.779 | uA | slow_cold | 14.779 | 26.782 | met |
-| IBIAS from 15 to 19.5 us after a 1 us supply ramp | bias extracted | at least 14, at most 28 | 14.783 | uA | slow_cold | 14.783 | 26.783 | met |
-| worst vref over VDD from 1 kHz to 100 MHz, 10 pF standing in for Cint | bias extracted | at most -40 | -62.463 | dB | tt | -62.463 | -62.463 | met |
-| worst vref over VDD from 1 kHz to 100 MHz, every corner | bias extracted | at most -35 | -61.663 | dB | fast_hot | -63.457 | -61.663 | met |
-| worst vbn over VDD from 1 kHz to 100 MHz, loaded by 60 unit fingers | bias extracted | at most -40 | -42.318 | dB | tt | -42.318 | -42.318 | met |
-| worst vbn over VDD from 1 kHz to 100 MHz, every corner | bias extracted | at most -35 | -41.168 | dB | fast_hot | -43.473 | -41.168 | met |
-| supply current with PD high, 30 to 40 us after PD rises, IBIAS load included | bias extracted | at most 1000 | 0.14177 | nA | tt | 0.14177 | 0.14177 | met |
-| supply current with PD high, 30 to 40 us after PD rises, every corner | bias extracted | at most 10000 | 0.31471 | nA | fast_hot | 0.11703 | 0.31471 | met |
-| vref with PD high, magnitude | bias extracted | at most 10 | 0.00049927 | mV | fast_hot | 5.1406e-05 | 0.00049927 | met |
-| vbn with PD high, magnitude | bias extracted | at most 10 | 0.00041407 | mV | fast_hot | 0.00029682 | 0.00041407 | met |
-| time after PD falls until IBIAS stays within 10 % of its value before PD rose | bias extracted | at most 10 | 5.0199 | us | slow_cold | 3.0622 | 5.0199 | met |
+| IBIAS from 15 to 19.5 us after a 1 us supply ramp | bias extracted | at least 14, at most 28 | 14.786 | uA | slow_cold | 14.786 | 26.786 | met |
+| worst vref over VDD from 1 kHz to 100 MHz, 10 pF standing in for Cint | bias extracted | at most -40 | -65.059 | dB | tt | -65.059 | -65.059 | met |
+| worst vref over VDD from 1 kHz to 100 MHz, every corner | bias extracted | at most -35 | -64.293 | dB | fast_hot | -66.111 | -64.293 | met |
+| worst vbn over VDD from 1 kHz to 100 MHz, loaded by 60 unit fingers | bias extracted | at most -40 | -48.149 | dB | tt | -48.149 | -48.149 | met |
+| worst vbn over VDD from 1 kHz to 100 MHz, every corner | bias extracted | at most -35 | -47.439 | dB | fast_hot | -48.931 | -47.439 | met |
+| supply current with PD high, 30 to 40 us after PD rises, IBIAS load included | bias extracted | at most 1000 | 0.14312 | nA | tt | 0.14312 | 0.14312 | met |
+| supply current with PD high, 30 to 40 us after PD rises, every corner | bias extracted | at most 10000 | 0.31979 | nA | fast_hot | 0.11754 | 0.31979 | met |
+| vref with PD high, magnitude | bias extracted | at most 10 | 0.0004989 | mV | fast_hot | 5.1075e-05 | 0.0004989 | met |
+| vbn with PD high, magnitude | bias extracted | at most 10 | 0.00041392 | mV | fast_hot | 0.000297 | 0.00041392 | met |
+| time after PD falls until IBIAS stays within 10 % of its value before PD rose | bias extracted | at most 10 | 5.0657 | us | slow_cold | 3.0498 | 5.0657 | met |
 <!-- results bias: end -->
 
 ### From schematic to extracted
@@ -172,10 +172,28 @@ Each row's worst figure with postamp, offset_loop and bias as schematics with es
 (tia_pair already extracted), against the same row with all four blocks extracted and the strap loads of
 the floorplan. The margin change is the change of the distance between the worst figure and its limit.
 The offset and the mismatch rows move most, because the extracted blocks list every finger as its own
-device, each with its own mismatch draw, so the 30 seeds draw different offsets. The trimmed supply gain
-loses most of its margin at 25 uA near 360 kHz, where the drawn bias's vref carries 10 dB more ripple than
-its schematic; the cause is not yet found (doc/design_notes.rst). The bandwidth falls 3 % with the
-post-amplifier's drawn input and output capacitance and the straps.
+device, each with its own mismatch draw, so the 30 seeds draw different offsets. In the run on 02560fe the
+trimmed supply gain lost most of its margin at 25 uA near 360 kHz, through ripple coupled onto vbn in the
+drawn bias, and the bandwidth fell 3 % with the post-amplifier's drawn input and output capacitance and the
+straps (doc/design_notes.rst).
+
+Since that run the front end simulates Magic's netlists with the fingers of each transistor merged into one
+device (so each transistor again has one mismatch draw), the post-amplifier's pair is W = 100 um with 7 um
+loads, and the bias has its mirror gates shielded by VDD and XC5 on vbn. Against the same schematic run, the
+rows whose margin had fallen by more than 10 % read as follows in the run on 3fb2bfa (.ci/run on a clean
+clone; figures typed from the two runs' tables):
+
+| Row | Limit | Unit | Schematic (a05a2e9) | Extracted (02560fe) | Extracted (3fb2bfa) | Margin change |
+|---|---|---|---|---|---|---|
+| trimmed_supply_gain | at most -40 | dB | -43.52 (slow_cold cpd=255f) | -41.31 | -43.22 (slow_cold cpd=255f) | -8 % |
+| trimmed_supply_gain_mismatch | at most -40 | dB | -44.14 (tt cpd=255f sample 30) | -41.71 | -43.36 (tt cpd=255f sample 25) | -19 % |
+| bandwidth_budget_trimmed | at least 420 | MHz | 485.2 (slow_hot code=31) | 474.1 | 479.0 (slow_hot code=31) | -9 % |
+| trimmed_supply_gain_1g | at most -30 | dB | -33.05 (slow_cold cpd=255f) | -32.63 | -33.14 (slow_cold cpd=255f) | +3 % |
+| bandwidth_budget | at least 420 | MHz | 567.1 (slow_hot) | 550.7 | 556.7 (slow_hot) | -7 % |
+
+Every other row of the run on 3fb2bfa stays within 10 % of the schematic's margin or gains, except those
+with no limit. The schematic column is that of a05a2e9, whose post-amplifier had the 96 um pair and 7.5 um
+loads.
 
 <!-- extraction change: begin -->
 Written by `python3 -m gustia.extraction_change` from the spec/table.md of `signoff run signoff/gustia.toml`, in .ci/run on clean clones of a05a2e9 (postamp, offset_loop and bias as schematics) and 02560fe (all four extracted).
@@ -224,21 +242,22 @@ Written by `python3 -m gustia.extraction_change` from the spec/table.md of `sign
 The figures below are from the sign-off run that the tables name.
 
 - **Ground gain at code 0 (the project's own row, out of reach).** With the chip's ground and VDD moving
-  together against the board and nothing trimmed, OUTP - OUTN follows the bounce at -13.2 dB at slow_hot
+  together against the board and nothing trimmed, OUTP - OUTN follows the bounce at -13.5 dB at slow_hot
   against -20 dB, because the dummy's MIM moves 13 % with the kit's capacitor corner while the photodiode
   does not. No fixed MIM can track it, so the row stands as out of reach with three recorded attempts
   (doc/attempts), and the trimmed rows hold the figure with the code that a bring-up finds.
-- **Trimmed ground gain from 100 MHz to 1 GHz (missed).** -16.3 dB at slow_cold with 0.255 pF, -18.7 dB
-  there with 0.3 pF, -16.9 dB at fast_cold, -18.1 dB at fast_hot and -19.8 dB at tt with 0.345 pF, against
-  -20 dB; met at slow_hot. The residue grows with the number of units switched in. With postamp,
+- **Trimmed ground gain from 100 MHz to 1 GHz (missed).** -16.9 dB at slow_cold with 0.255 pF, -19.3 dB
+  there with 0.3 pF, -17.6 dB at fast_cold and -18.5 dB at fast_hot with 0.345 pF, against -20 dB; met at
+  tt (-20.4 dB) and slow_hot. The residue grows with the number of units switched in. With postamp,
   offset_loop and bias as schematics the worst was -16.9 dB, and tt met the row. Three attempts are
   recorded in doc/attempts and doc/design_notes.rst.
 - **Supply gain, stretch row (-30 dB).** Met at code 0: -33.6 dB at slow_hot, where the same MIM difference
-  sets it. Trimmed, the supply gain is -41.3 dB at worst to 100 MHz (at 25 uA, near 360 kHz, where the
-  bias's vref ripple reaches the injection pair) and -32.6 dB to 1 GHz.
+  sets it. Trimmed, the supply gain is -43.2 dB at worst to 100 MHz (at 25 uA, near 400 kHz, where
+  VDD ripple coupled onto vbn reaches the injection pair's tail) and -33.1 dB to 1 GHz.
 - **Noise, stretch row (150 nA).** Met: 123 nA at tt, and 124 nA with all 31 units on either input.
-- **Margins against the schematic.** Every row that was met is met with the four blocks extracted, but
-  five margins fell by more than the plan's 10 % (see From schematic to extracted, and signoff/pending).
+- **Margins against the schematic.** Every row that was met is met with the four blocks extracted, and
+  every margin is within the plan's 10 % of the schematic's but one, the trimmed supply gain over mismatch
+  (-19 %, see From schematic to extracted, and signoff/pending).
 - **Long eye and settling (recorded rows).** From the model: see the results table and the curves, and
   Power-down for the settling after PD falls.
 
@@ -322,12 +341,12 @@ ground gain from 100 MHz to 1 GHz at tt with 0.3 pF (-19.7 dB).
 Each block is drawn by its own script in `layout/` on the shared shapes of `layout/draw.py`, and passes its
 own DRC, LVS and extraction (`signoff run signoff/BLOCK.toml`). The pictures are written by
 `doc/layout_picture.py` and the floorplan by `doc/floorplan.py`. The blocks' areas are signoff's
-CELL.area_um2 in the run on 02560fe, and the front end's is the bounding box of the floorplan.
+CELL.area_um2 in the run on 3fb2bfa, and the front end's is the bounding box of the floorplan.
 
 | Block | Size | Area |
 |---|---|---|
 | tia_pair | 75.0 x 103.0 um | 7727 um2 |
-| postamp | 21.4 x 39.5 um | 847 um2 |
+| postamp | 21.4 x 39.3 um | 842 um2 |
 | offset_loop | 126.4 x 98.6 um | 12469 um2 |
 | bias | 129.0 x 103.8 um | 13386 um2 |
 | front end, the four placed | 209.0 x 204.6 um | 42765 um2 |
@@ -397,7 +416,7 @@ core extracted). The code is found once at bring-up (see Bring-up) and strapped 
 | slow_cold, slow_hot | 15 | 7 | -1 |
 | fast_cold, fast_hot | 2 | -10 | -26 |
 
-The codes are those that the trim bench found in the sign-off runs on clean clones of 4a25908, b4fa36e and 02560fe
+The codes are those that the trim bench found in the sign-off runs on clean clones of 4a25908, b4fa36e, 02560fe and 3fb2bfa
 (positive on IN, negative on the dummy's side), the same at both ends of PDREF's range.
 
 ## Power-down
@@ -415,12 +434,12 @@ extracted):
 
 <!-- Written by `python3 -m gustia.crossings_table --markdown --row "powerdown_current:...:max" --row
 "ibias_wake:...:max"` from spec/values.csv of `signoff run signoff/gustia.toml`, in .ci/run on a clean clone
-of 02560fe. -->
+of 3fb2bfa. -->
 
 | Row | Limit | tt | slow_cold | slow_hot | fast_cold | fast_hot |
 |---|---|---|---|---|---|---|
-| powerdown_current, nA | at most 1000 at tt, 10000 at every corner | 1.35 | 1.2 | 2.32 | 1.09 | 5.18 |
-| ibias_wake, us | at most 10 | 3.94 | 5.07 | 4.72 | 3.33 | 3.07 |
+| powerdown_current, nA | at most 1000 at tt, 10000 at every corner | 1.13 | 0.777 | 2.13 | 0.888 | 4.86 |
+| ibias_wake, us | at most 10 | 3.93 | 5.07 | 4.71 | 3.33 | 3.08 |
 
 The rows run at code 0. With a trim code set, the trim decoder's gates leak as well: 316 nA at fast_hot with
 code +-31, from a copy of the bench with the code set (schematic, doc/design_notes.rst).
@@ -431,17 +450,18 @@ light. Time after PD falls until OUTP - OUTN stays within 5 mV, from the same ru
 
 | Average photocurrent | tt | slow_cold | slow_hot | fast_cold | fast_hot |
 |---|---|---|---|---|---|
-| dark | under 0.1 us | under 0.1 us | under 0.1 us | 10.0 us | under 0.1 us |
-| 25.2 uA | 25.0 us | 31.8 us | 34.8 us | 17.7 us | 20.0 us |
-| 39 uA | 30.9 us | 46.1 us | 43.7 us | 21.2 us | 23.3 us |
+| dark | under 0.1 us | under 0.1 us | under 0.1 us | under 0.1 us | under 0.1 us |
+| 25.2 uA | 33.1 us | 40.4 us | 43.4 us | 25.0 us | 27.2 us |
+| 39 uA | 38.4 us | 52.8 us | 51.5 us | 28.3 us | 30.2 us |
 
-Dark at fast_cold the output stays within 5 mV at once with the schematic blocks and takes 10.0 us with the
-extracted ones, where the offset that the loop must null is larger.
+With light the return is 7 to 9 us slower than in the run on 02560fe. The powerdown bench at slow_cold
+puts this on XC5 (31.8 us without it and 40.4 us with it at 25.2 uA), because vbn, with twice its
+capacitance behind XR3, settles more slowly after PD falls.
 
 With data, the real-number model starts from the Cint voltage of the powered-down operating point and gives
-the settling of the period average to within 1 mV with the 50 uA pattern (wake_settle_us): 19.8 us at tt and
-11.8 to 30.6 us over the corners, the same as from power-up, since the powered-down operating point leaves
-0.1 to 0.8 uV on Cint (pd_state_mv, model bench in the same run).
+the settling of the period average to within 1 mV with the 50 uA pattern (wake_settle_us): 20.6 us at tt and
+12.7 to 31.2 us over the corners, the same as from power-up, since the powered-down operating point leaves
+0.1 to 0.7 uV on Cint (pd_state_mv, model bench in the same run).
 
 ## Loop stability
 
@@ -451,13 +471,13 @@ broken at gatep, and the bias core's mirror and beta-multiplier loop, broken at 
 copies of the extracted cells). Phase margin in degrees, the worst of main and dummy for the TIA:
 
 <!-- Written by `python3 -m gustia.crossings_table --markdown --row "tia_phase_margin:...:min" ...` from
-spec/values.csv of `signoff run signoff/gustia.toml`, in .ci/run on a clean clone of 02560fe. -->
+spec/values.csv of `signoff run signoff/gustia.toml`, in .ci/run on a clean clone of 3fb2bfa. -->
 
 | Row | Limit | tt | slow_cold | slow_hot | fast_cold | fast_hot |
 |---|---|---|---|---|---|---|
-| tia_phase_margin | at least 50 | 85.3 | 82.4 | 83.6 | 88.1 | 91.4 |
-| offset_loop_phase_margin | at least 60 | 76.3 | 75.4 | 77.4 | 75.5 | 77.9 |
-| follower_phase_margin | at least 50 | 60.2 | 61.1 | 64.2 | 55.2 | 58.6 |
+| tia_phase_margin | at least 50 | 85.1 | 82.2 | 83.4 | 88 | 91.3 |
+| offset_loop_phase_margin | at least 60 | 76.9 | 75.6 | 77.7 | 76.3 | 78.6 |
+| follower_phase_margin | at least 50 | 60.3 | 61.1 | 64.3 | 55.3 | 58.8 |
 | bias_loop_phase_margin | at least 50 | 107 | 106 | 108 | 104 | 106 |
 
 ## Design choices
