@@ -265,14 +265,13 @@ The figures below are from the sign-off run that the tables name.
 
 Every curve is written by a script in `doc/plots/` from the runs of `make plots` (one `signoff sim` per bench,
 into `build/plots`), which names its run in the picture's footnote. The pictures and the figures quoted below
-are from `make plots` run on 37f78c6, all four blocks extracted except in the noise bench, with the noise
-picture's script as committed beside them (it gained the group of the power-down headers).
+are from `make plots` run on adb4d4c, all four blocks extracted except in the noise bench.
 
 ### Transimpedance
 
 ![Transimpedance against frequency at the five corners](transimpedance.png)
 
-At tt the transimpedance is flat within 0.1 dB from 1 to 100 MHz. It rises 1.6 to 1.9 dB between 115 and 235 kHz,
+At tt the transimpedance is flat within 0.1 dB from 1 to 100 MHz. It rises 1.5 to 1.8 dB between 115 and 230 kHz,
 where the offset loop hands over, and falls below about 35 kHz (typical), where the loop cancels the average
 photocurrent. The slow corners have the most transimpedance (high resistors) and the least bandwidth.
 
@@ -299,8 +298,8 @@ together while the photodiode's bias and the next stage stay on the board.
 
 With a photodiode of 0.255 pF, 15 % under the dummy's MIM, the untrimmed front end follows ground bounce at
 about 0 dB near 1 GHz. The code that a bring-up finds at 1.8 V and 27 C, held at the corner's supply and
-temperature, takes the worst ground gain from -1.9 to -25.6 dB at tt and from +3.4 to -22.9 dB at slow_hot,
-and the worst supply gain from -23.4 to -39.1 dB and from -17.0 to -36.8 dB. The curves are dark with PDREF
+temperature, takes the worst ground gain from -2.2 to -25.6 dB at tt and from +3.2 to -23.0 dB at slow_hot,
+and the worst supply gain from -23.7 to -39.3 dB and from -17.2 to -37.0 dB. The curves are dark with PDREF
 at 1.2 V.
 
 ### Noise
@@ -317,8 +316,8 @@ bench, with every block from its schematic so that devices keep their names. The
 ![Bandwidth and supply gain against extra capacitance on IN at slow_hot](pad_capacitance.png)
 
 A pad and its ESD on IN, which the dummy does not carry, lower the bandwidth and unbalance the pair. At
-slow_hot the bandwidth falls from 551 MHz with nothing added to 449 MHz with 200 fF. The supply gain is best
-near 50 fF (-45.8 dB), because the dummy's MIM runs 13 % high at this corner, and rises to -21.7 dB at 200 fF.
+slow_hot the bandwidth falls from 557 MHz with nothing added to 454 MHz with 200 fF. The supply gain is best
+near 50 fF (-46.0 dB), because the dummy's MIM runs 13 % high at this corner, and rises to -22.0 dB at 200 fF.
 Keep the pad and ESD capacitance on IN under about 100 fF, where the supply gain is still -30 dB.
 
 The trim can't take up a capacitance from IN to VSS, because such a capacitance changes the main TIA's
