@@ -2,8 +2,7 @@
 
 Magic lists every finger of a drawn transistor as its own device. With capacitance-only
 extraction the fingers of one transistor share all four nets, so ngspice solves the same
-device many times over: the four drawn blocks hold about 630 MOSFETs where their schematics
-hold 320. This writes each group of fingers as the device that the schematic names, with the
+device many times over. This writes each group of fingers as the device that the schematic names, with the
 summed width, the count of fingers as nf, and the summed drain and source areas and
 perimeters, which BSIM4 takes as totals. Every other line, the wiring capacitances among
 them, is copied as it stands.
@@ -47,7 +46,7 @@ def merge(text):
     lines = text.splitlines()
     if any(line.startswith("+") for line in lines):
         raise NetlistError("continuation lines are not read")
-    out, groups, order = [], {}, []
+    out, groups = [], {}
     before = 0
     for line in lines:
         tokens = line.split()
@@ -65,7 +64,6 @@ def merge(text):
         if key not in groups:
             groups[key] = {"name": name, "drain": drain, "source": source, "fingers": 0,
                            **{field: 0.0 for field in GEOMETRY}}
-            order.append(key)
             out.append(key)
         group = groups[key]
         flipped = drain != group["drain"]
@@ -85,7 +83,7 @@ def merge(text):
         written.append(f"{group['name']} {group['drain']} {gate} {group['source']} {body} {model} "
                        f"ad={group['ad']:.6g} pd={group['pd']:.6g} as={group['as']:.6g} ps={group['ps']:.6g} "
                        f"w={width * fingers:.6g} l={length:.6g} nf={fingers}")
-    return "\n".join(written) + "\n", before, len(order)
+    return "\n".join(written) + "\n", before, len(groups)
 
 
 def main(argv=None):
