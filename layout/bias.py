@@ -445,6 +445,7 @@ CAP_GAP = 1.43
 GROUP_GAP = 0.78
 VREF_Y = 12.0
 STRAP_W, STRAP_PITCH = 0.4, 0.8
+XC2_W = 45.98  # XC2 sits over the core and cap_b
 
 # Straps across the channel from column 1. The nets of a tuple share a track,
 # one within the core's height and one within the mirror's. pgate and
@@ -465,7 +466,7 @@ left_2 = channel_x + len(CHANNEL) * STRAP_PITCH - (STRAP_PITCH - STRAP_W) + CLEA
 corner = {"core": (right_1 - size("core")[0], left_1), "small_pmos": (left_2, left_1)}
 corner["mirror"] = (left_1, left_1 + size("core")[1] + 2 * MARGIN + CAP_GAP)
 corner["cap_a"] = (left_1, left_1)
-corner["cap_b"] = (right_1 + MARGIN - 45.98 + MARGIN, left_1)
+corner["cap_b"] = (right_1 + MARGIN - XC2_W + MARGIN, left_1)
 y = VREF_Y + MARGIN
 for name in ("small_nmos", "nmos", "resistors"):
     corner[name] = (left_2, y)
@@ -535,7 +536,7 @@ for net_a in wires:
 plate_right = right_1 + MARGIN
 mirror_y = corner["mirror"][1] - MARGIN
 PLATES = {"XC1": ("vbn", plate_right - 62.74, mirror_y, 62.74, 43.5),
-          "XC2": ("vbn", plate_right - 45.98, ENCLOSE, 45.98, 58.58),
+          "XC2": ("vbn", plate_right - XC2_W, ENCLOSE, XC2_W, 58.58),
           "XC4": ("ibias_gate", ENCLOSE, ENCLOSE, 15.33, 58.58),
           "XC3": ("vref", left_2 - MARGIN, VREF_Y, 46.07, 78.52)}
 plates = {}
