@@ -320,6 +320,12 @@ b4fa36e (core extracted, the other blocks as schematics).
      - The offset bench also runs at 39 uA at every corner: 0.89 mV of output offset at worst (slow_cold),
        against the 5 mV of the offset row. The datasheet quotes 39 uA with that figure.
      - offset bench: output_offset_max_average
+   * - 35
+     - At slow_cold, 39 uA of average photocurrent steers the injection pair fully. Some mismatch dies then
+       exceed 5 mV of offset, and the trimmed supply gain misses -40 dB.
+     - minor
+     - The datasheet bounds both claims.
+     - datasheet, read
    * - 26
      - Holding the start-up off in power-down by pgate alone lets its sense pair conduct, about 3 uA at tt.
      - major

@@ -30,7 +30,7 @@ stage.
 | Photodiode | 0.255 to 0.345 pF, cathode on a clean bias | the trim takes up its difference from the dummy's MIM |
 | PDREF, the photodiode's bias | 1.2 V to VDD - 0.3 V | the trim bench runs at both ends; above this range an off trim switch's gate is less than 0.3 V above its source, which no bench covers |
 | Data | PRBS7 at 622.08 Mb/s, 10 to 50 uA peak to peak | edges of 150 ps in the benches |
-| Average photocurrent | up to 39 uA | the offset bench at 39 uA leaves at most 0.9 mV of output offset at the five corners (output_offset_max_average, slow_cold); the injection pair steers 39 to 58 uA at +-0.3 V of vctl - vref over the locked and crossing corners (doc/crossings.rst) |
+| Average photocurrent | up to 39 uA | the offset bench at 39 uA leaves at most 0.9 mV of output offset at the five corners (output_offset_max_average, slow_cold); the injection pair steers 39 to 58 uA at +-0.3 V of vctl - vref over the locked and crossing corners (doc/crossings.rst). At slow_cold and ff_high_rc_cold, 39 uA takes the whole of the injection pair's range, so with mismatch some dies leave more than 5 mV of output offset there |
 | PD | low to run, high to power down | static; hold it low from power-up |
 | Output load | one post-amplifier input pair (nfet_01v8_lvt, W = 100 um) and its wiring | |
 | IBIAS load | a diode-connected pfet_01v8 to VDD | 14.7 to 26.6 uA over the corners |
@@ -252,8 +252,10 @@ The figures below are from the sign-off run that the tables name.
   offset_loop and bias as schematics the worst was -16.9 dB, and tt met the row. Three attempts are
   recorded in doc/attempts and doc/design_notes.rst.
 - **Supply gain, stretch row (-30 dB).** Met at code 0: -33.6 dB at slow_hot, where the same MIM difference
-  sets it. Trimmed, the supply gain is -43.2 dB at worst to 100 MHz (at 25 uA, near 400 kHz, where
-  VDD ripple coupled onto vbn reaches the injection pair's tail) and -33.1 dB to 1 GHz.
+  sets it. Trimmed, and measured dark and at 25.2 uA, the supply gain is -43.2 dB at worst to 100 MHz
+  (at 25.2 uA, near 400 kHz, where VDD ripple coupled onto vbn reaches the injection pair's tail) and
+  -33.1 dB to 1 GHz. At 39 uA of average photocurrent the trimmed supply gain to 100 MHz misses -40 dB at
+  slow_cold, where the injection pair runs out of range.
 - **Noise, stretch row (150 nA).** Met: 123 nA at tt, and 124 nA with all 31 units on either input.
 - **Margins against the schematic.** Every row that was met is met with the four blocks extracted, and
   every margin is within the plan's 10 % of the schematic's but one, the trimmed supply gain over mismatch
